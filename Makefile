@@ -1,0 +1,49 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := csa_gain csa_feedback csa_buffer csa_bias csa_control
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN := signoff/tahpixelcharge.toml
+CORNER ?= tt
+
+.PHONY: all setup netlist hit test sim signoff clean
+
+all: netlist
+
+# SET-UP
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p build $(HOME)/.xschem
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@test -s $@
+
+# MAIN JOB
+hit: setup netlist
+	signoff sim $(MAIN) hit --corner tt
+
+# TESTS
+test: setup netlist
+	$(PYTHON) -m pytest -q tests
+
+# ONE BENCH AT ONE CORNER
+sim: setup netlist
+	signoff sim $(MAIN) $(BENCH) --corner $(CORNER)
+
+# SIGN-OFF
+signoff: setup netlist
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,110 @@
+* csa_buffer block bench
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* BIAS STAND-IN
+iref vbp 0 1u
+rref vbp 0 100meg
+xp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CSA OUTPUT STAND-IN
+* A diode-connected copy of the input device at 8 uA holds in at vdd - VSG(M1)
+* at each corner. The hit is a source in series with it.
+iin rest 0 8u
+rin rest 0 100meg
+xin rest rest vddb vddb sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+vsig in rest dc 0 ac 1 pulse(0 -0.6 200n 10n 10n 2u 10u)
+
+xdut vdd 0 in out vbp csa_buffer
+cload out 0 1p
+
+* NOISE COPY
+* The copy is fed from ideal sources set to the operating point above. This
+* keeps the noise of the stand-in devices out of outn.
+vddn vddn 0 {vdd}
+vinn inn 0 dc 1 ac 1
+vbpn vbpn 0 dc 0.7
+xdutn vddn 0 inn outn vbpn csa_buffer
+cloadn outn 0 1p
+
+.control
+set num_threads=1
+
+* REST
+op
+let vsup = v(vdd)
+let in_rest = v(in)
+let out_rest = v(out)
+let vsd_source = vsup - out_rest
+let vsg_follower = out_rest - in_rest
+let idd = -i(vdd) * 1e6
+let vbp_rest = v(vbp)
+echo "in_rest_v = $&in_rest"
+echo "out_rest_v = $&out_rest"
+echo "vsg_follower_v = $&vsg_follower"
+echo "vsd_source_v = $&vsd_source"
+echo "idd_ua = $&idd"
+set in_rest = $&in_rest
+set vbp_rest = $&vbp_rest
+
+* NOISE
+alter vinn dc = $in_rest
+alter vbpn dc = $vbp_rest
+op
+let out_copy = v(outn)
+echo "out_copy_v = $&out_copy"
+noise v(outn) vinn dec 20 1k 1g
+let noise_uv = onoise_total * 1e6
+echo "noise_uv = $&noise_uv"
+
+* SMALL SIGNAL
+save v(in) v(out) i(vsig)
+ac dec 50 1k 10g
+let gain = abs(v(out))
+let gain_ac = gain[0]
+meas ac bw find frequency when gain=gain_ac/sqrt(2)
+let bw_mhz = bw / 1e6
+echo "gain_ac = $&gain_ac"
+echo "bw_mhz = $&bw_mhz"
+meas ac iin_1m find i(vsig) at=1e6
+let cin_ff = abs(imag(iin_1m)) / (2 * pi * 1e6) * 1e15
+echo "cin_ff = $&cin_ff"
+
+* STATIC TRANSFER
+dc vsig -0.6 0 0.005
+meas dc o600 find v(out) at=-0.6
+meas dc o050 find v(out) at=-0.05
+meas dc o000 find v(out) at=0
+let gain_600mv = (o000 - o600) / 0.6
+let gain_50mv = (o000 - o050) / 0.05
+let lin_pct = 100 * (gain_600mv / gain_50mv - 1)
+echo "gain_50mv = $&gain_50mv"
+echo "gain_600mv = $&gain_600mv"
+echo "lin_pct = $&lin_pct"
+
+* STEP
+tran 0.2n 3.5u 0 1n
+meas tran o_top find v(out) at=190n
+meas tran o_low find v(out) at=2.1u
+let o_step = o_top - o_low
+let f90 = o_top - 0.1 * o_step
+let f50 = o_top - 0.5 * o_step
+let f10 = o_top - 0.9 * o_step
+meas tran tf90 when v(out)=f90 fall=1
+meas tran tf10 when v(out)=f10 fall=1
+meas tran tf50 when v(out)=f50 fall=1
+let in50 = $in_rest - 0.3
+meas tran tin50 when v(in)=in50 fall=1
+meas tran tr10 when v(out)=f10 rise=1
+meas tran tr90 when v(out)=f90 rise=1
+let fall_ns = (tf10 - tf90) * 1e9
+let delay_ns = (tf50 - tin50) * 1e9
+let rise_ns = (tr90 - tr10) * 1e9
+echo "fall_ns = $&fall_ns"
+echo "delay_ns = $&delay_ns"
+echo "rise_ns = $&rise_ns"
+.endc
+
+.end

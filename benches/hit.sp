@@ -1,0 +1,23 @@
+hit: one 5618 e hit on the whole pixel
+.include benches/fixture.sp
+.include spice/csa_core.spice
+.include spice/csa_pixel.spice
+
+vdd vdd 0 {vdd}
+vinj vinj 0 {vdd}
+xbench vdd in out sensed_pixel
+
+* INJECTION
+* 3 uA for 30 ns into the 1:100 mirror is 5618 e nominal. The figures use the measured charge.
+xinjector vinj probe drive hold injector
+vprobe probe in 0
+ipulse drive 0 pulse(0 3u 2u 1n 1n 29n 1)
+vhold hold 0 pulse(0 {vdd} 1.99u 1n 1n 42n 1)
+
+.option method=gear
+.control
+save v(out) i(vprobe) v(xbench.xpixel.ctl) v(xbench.xpixel.csa_out)
+tran 1n 12.1u 0 2n
+wrdata hit.txt v(out) i(vprobe) v(xbench.xpixel.ctl) v(xbench.xpixel.csa_out)
+.endc
+.end

@@ -1,0 +1,128 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 0 -1000 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 -980 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 0 -960 0 0 {name=p3 lab=in}
+C {devices/opin.sym} 0 -940 0 0 {name=p4 lab=out}
+C {devices/iopin.sym} 0 -920 0 0 {name=p5 lab=fold}
+C {devices/ipin.sym} 0 -900 0 0 {name=p6 lab=vbn}
+C {devices/ipin.sym} 0 -880 0 0 {name=p7 lab=vcasn}
+C {devices/ipin.sym} 0 -860 0 0 {name=p8 lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=M1
+W=20
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -830 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -770 0 0 {name=l2 sig_type=std_logic lab=fold}
+C {devices/lab_pin.sym} 180 -800 0 0 {name=l3 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 220 -800 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {wide and short, near weak inversion for gm at 8 uA} 240 -850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=M0
+W=40
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -830 0 0 {name=l5 sig_type=std_logic lab=fold}
+C {devices/lab_pin.sym} 620 -770 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=l7 sig_type=std_logic lab=vbnf}
+C {devices/lab_pin.sym} 620 -800 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {ten N units sink M1 and M3} 640 -850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -800 0 0 {name=M2
+W=8
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -830 0 0 {name=l9 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1020 -770 0 0 {name=l10 sig_type=std_logic lab=fold}
+C {devices/lab_pin.sym} 980 -800 0 0 {name=l11 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 1020 -800 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {two cascode units, fold sits at the reference drain level} 1040 -850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -800 0 0 {name=M3
+W=8
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -830 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 -770 0 0 {name=l14 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1380 -800 0 0 {name=l15 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1420 -800 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {two P units, long for output resistance} 1440 -850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MR
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -630 0 0 {name=l17 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 220 -570 0 0 {name=l18 sig_type=std_logic lab=vbnf}
+C {devices/lab_pin.sym} 180 -600 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -600 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {triode series resistor of the gate filter} 240 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=MC
+W=10
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -630 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -570 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l23 sig_type=std_logic lab=vbnf}
+C {devices/lab_pin.sym} 620 -600 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {MOS capacitor, filter corner near 1 MHz} 640 -650 0 0 0.2 0.2 {}

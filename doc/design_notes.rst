@@ -1,0 +1,116 @@
+Design notes
+============
+
+We log here every design failure met on the way, with its cause and its fix. Figures are
+from the schematic unless a note says otherwise.
+
+Bias did not start at power-up
+------------------------------
+
+The first csa_bias cascoded the branch that makes vbp with vcasn. After a 10 us supply ramp
+the pixel drew 1.2 mA and ibias sat at 62 V in the power bench. vcasn comes from a pMOS fed
+by vbp, and vbp came through a cascode gated by vcasn, so neither could start. The operating
+point found the right state, which hid the fault. We dropped that cascode, so vbp follows
+vbn alone. Its drain then sits at 0.7 V instead of 0.2 V, which moves the pMOS currents by a
+few percent.
+
+Injection mirror too slow and off ratio
+---------------------------------------
+
+A 1:100 mirror of wide units (W=1 to 4.2 um) needed 100 ns or more to charge its gate from
+a 3 uA pulse, so a 30 ns pulse delivered almost nothing. A first try with one wide input
+device against a 0.42 um output device gave seven times the intended current, because
+narrow devices in this kit have another threshold. The bench mirror now uses identical
+0.42/0.18 um units, and a hold switch pulls the gate to the supply between hits. At tt a
+nominal 5618 e pulse delivers about 4400 e, which the figures use.
+
+MF carried ten times its current
+--------------------------------
+
+MF's diode copy was first one device twenty times as wide as MF. Its narrow-width threshold
+differs from MF's, so MF ran at about 10 nA and the output returned within 60 ns of the
+peak. The diode copy is now twenty separate units of MF's own size.
+
+Narrow long devices gave no solution at ss and 0 C
+--------------------------------------------------
+
+An nfet_01v8 of W=0.42 um and L=20 um in triode made every node NaN at the slow corner.
+We keep narrow devices at L=12 um or less and stack two where more length is needed (the
+MF tap).
+
+Sensor started forward-biased
+-----------------------------
+
+In a power-up transient the 10 pF sensor decoupling capacitor started at 0 V and charged
+through 10 Mohm. The detector's displacement current exceeded what MF can carry and the CSA
+output stayed at the floor for over 100 us. The bench now starts that capacitor at 5 V,
+because the sensor is biased before vdd ramps.
+
+Noise analysis saved nothing
+----------------------------
+
+A save list made for the transients also applied to the noise analysis, which then had no
+output to write. The noise bench saves everything for that analysis alone.
+
+The weak corner is fast and hot
+-------------------------------
+
+The plan expected the gain stage to be weakest at the slow corner. Its open-loop run
+(block bench gain) gave an A0 of 58 dB at tt, 61 dB at slow and 50 dB at fast, and the
+lowest unity-gain frequency at fast (267 MHz against 312 MHz at tt). At ff and 70 C the
+short input device and the load lose output resistance. The loss of closed-loop gain is
+then about 8% at fast. The corner control is aimed at that corner.
+
+The input level sits higher than the plan's table
+-------------------------------------------------
+
+The plan's table of VSG came from diode-connected devices. In the circuit M1 sits at a
+drain-source voltage near 1.6 V, and its short channel lowers VSG by drain-induced barrier
+lowering. The rest level of in (and csa_out) is 1.23 V at tt, 0.95 V at slow and 1.60 V at
+fast, against 1.13, 0.90 and 1.41 V in the table. At fast this leaves the buffer's current
+source only 0.19 V. The follower is kept short (L=0.15 um) and wide so its own VSG drops
+as much.
+
+Buffer gain below the budget
+----------------------------
+
+The pMOS follower reaches a small-signal gain of 0.89 at tt (0.85 to 0.92 over corners)
+against 0.95 in the budget, because its short channel gives gm/gds near 9, and a longer one
+takes the headroom away. We raised its current from 2 to 4 uA, which lowers the ballistic
+loss into 1 pF and gives 126 mV for 5618 e at tt on the schematic.
+
+Control latch could not reach ground
+------------------------------------
+
+The first threshold for the fast corner stacked a diode under the comparing nMOS. The latch
+node x then could not fall below the diode voltage (0.7 V), the second inverter barely
+switched, and the hysteresis vanished. A source follower now shifts V_CNTL down by one VGS
+ahead of the comparing nMOS, which pulls x to ground.
+
+Operating points do not show the hysteresis
+-------------------------------------------
+
+With node sets for either state, the operating point of the control gave the same state at
+every temperature, and sometimes a latch level between the rails. A .dc temp sweep behaved
+the same. The spread command therefore runs a 60 us transient at each temperature from a
+supply where one state is the only one (1.2 V for idle, 2.2 V for active), and reads the
+latch at its end. This shows a band of 14 C at ff and 1.9 V.
+
+A resonance in the open loop at fast
+------------------------------------
+
+With the control active at fast, the loop bench showed a peak near 1.3 MHz where the loop
+gain is about 100, with vbp and ctl moving 20 to 30 times the injected signal. With the loop
+open, csa_out swings with the full open-loop gain and kicks vbp through the Cgd of M3 and
+the buffer's current source, and ctl follows through the control's feed. The closed-loop
+transimpedance showed no peak. We put a 0.85 pF MOS capacitor on vbp and a 2 pF one on ctl,
+which lowers the peak to about 5, and the phase margin at the crossover is 72 degrees.
+These capacitors also lowered the fast corner's gain by 6%, which the undamped coupling had
+raised.
+
+Overlapping symbols shorted nets
+--------------------------------
+
+A device placed on top of another in the control schematic joined its pins to the other's
+nets, and xschem returned 10 while still writing a netlist. The Makefile treats any
+non-zero return as a failure, which caught it.

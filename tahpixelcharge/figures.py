@@ -1,0 +1,148 @@
+import os
+import sys
+
+import numpy
+
+from tahpixelcharge import measure
+
+HIT_START = 2e-6
+HIT_WIDTH = 30e-9
+
+
+def _run_file(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def _print(name, value):
+    print("%s = %.6g" % (name, value))
+
+
+# HIT
+def hit_figures(path, start=HIT_START):
+    time, (out, probe, control, _core) = measure.read_wrdata(path, 4)
+    charge = measure.hit_charge(time, probe, start, HIT_WIDTH)
+    baseline, height, peak_time = measure.falling_pulse(time, out, start, start + 2e-6)
+    back = measure.return_time(time, out, baseline, height, peak_time, start)
+    gain = height / charge
+    return {
+        "control_end_v": control[-1],
+        "charge_e": charge,
+        "gain_uv_per_e": gain * 1e6,
+        "peak_mv": gain * measure.NOMINAL_HIT_E * 1e3,
+        "peak_raw_mv": height * 1e3,
+        "peaking_ns": (peak_time - start) * 1e9,
+        "return_us": back * 1e6,
+        "baseline_v": baseline,
+    }
+
+
+# LINEARITY
+LINEARITY_STARTS = [2e-6 + 12e-6 * k for k in range(8)]
+
+
+def linearity_figures(path, starts=LINEARITY_STARTS):
+    time, (out, probe) = measure.read_wrdata(path, 2)
+    charges, peaks = [], []
+    for start in starts:
+        charges.append(measure.hit_charge(time, probe, start, HIT_WIDTH))
+        peaks.append(measure.falling_pulse(time, out, start, start + 2e-6)[1])
+    return {
+        "inl_pct": measure.inl_percent(charges, peaks),
+        "charge_low_e": min(charges),
+        "charge_high_e": max(charges),
+        "peak_high_mv": 1e3 * max(peaks),
+    }
+
+
+# NOISE
+CONTROL_ACTIVE_V = 0.3
+
+
+def read_named(path, names):
+    """Values of `name = number` lines; every name must be there exactly once."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise measure.MeasurementError("cannot read %s: %s" % (path, error)) from error
+    values = {}
+    for line in lines:
+        name, equals, number = line.partition("=")
+        if not equals:
+            raise measure.MeasurementError("%s: unreadable line %r" % (path, line))
+        try:
+            values[name.strip()] = float(number)
+        except ValueError as error:
+            raise measure.MeasurementError("%s: unreadable line %r" % (path, line)) from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise measure.MeasurementError("%s lacks %s" % (path, ", ".join(missing)))
+    return values
+
+
+def noise_figures(path):
+    directory = os.path.dirname(path)
+    states = read_named(os.path.join(directory, "noise_states.txt"),
+                        ["powerup_control_v", "operating_control_v", "output_noise_v"])
+    powerup = states["powerup_control_v"] > CONTROL_ACTIVE_V
+    operating = states["operating_control_v"] > CONTROL_ACTIVE_V
+    if powerup != operating:
+        raise measure.MeasurementError("the operating point has the control %s, power-up leaves it %s"
+                                       % ("active" if operating else "idle", "active" if powerup else "idle"))
+    hit = hit_figures(path)
+    gain = hit["gain_uv_per_e"] * 1e-6
+    return {
+        "enc_e": measure.enc_electrons(states["output_noise_v"], gain),
+        "output_noise_uv": states["output_noise_v"] * 1e6,
+        "gain_uv_per_e": hit["gain_uv_per_e"],
+        "control_active": float(operating),
+    }
+
+
+# RECOVERY
+def recovery_figures(path, start=HIT_START, delay=5e-6):
+    time, (out, probe, _control, _core) = measure.read_wrdata(path, 4)
+    charge = measure.hit_charge(time, probe, start, HIT_WIDTH)
+    baseline, height, _peak_time = measure.falling_pulse(time, out, start, start + 2e-6)
+    residual = abs(numpy.interp(start + delay, time, out) - baseline)
+    return {"residual_pct": 100.0 * residual / height, "charge_e": charge, "peak_mv": 1e3 * height}
+
+
+# STARTUP
+def startup_figures(path, tolerance=5e-3):
+    directory = os.path.dirname(path)
+    settled = read_named(os.path.join(directory, "startup_settled.txt"), ["settled_v"])["settled_v"]
+    time, (out, _control) = measure.read_wrdata(path, 2)
+    return {"settle_us": 1e6 * measure.settling_time(time, out, settled, tolerance)}
+
+
+# LOOP
+def loop_figures(path):
+    frequency, (real, imaginary) = measure.read_wrdata(path, 2)
+    crossover, margin = measure.phase_margin(frequency, real + 1j * imaginary)
+    return {"phase_margin_deg": margin, "crossover_mhz": crossover * 1e-6}
+
+
+BENCHES = {
+    "hit": (hit_figures, "hit.txt"),
+    "linearity": (linearity_figures, "linearity.txt"),
+    "noise": (noise_figures, "noise_hit.txt"),
+    "recovery": (recovery_figures, "recovery.txt"),
+    "startup": (startup_figures, "startup.txt"),
+    "loop": (loop_figures, "loop.txt"),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit("usage: python3 -m tahpixelcharge.figures %s" % "|".join(BENCHES))
+    figures, name = BENCHES[argv[1]]
+    try:
+        values = figures(_run_file(name))
+    except measure.MeasurementError as error:
+        sys.exit("measurement failed: %s" % error)
+    for name, value in values.items():
+        _print(name, value)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,223 @@
+import os
+import re
+import subprocess
+import sys
+
+import numpy
+
+from tahpixelcharge import figures, measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '%s' )
+""" % ROOT
+SWEEP_LOW_C = 0.0
+SWEEP_HIGH_C = 70.0
+SIDE_STEP_C = 1.0
+CONTROL = "xbench.xpixel.ctl"
+
+
+class SpreadError(Exception):
+    pass
+
+
+# HEADERS
+def kit_header(process, temperature, supply):
+    """The kit's own section for a process with nominal resistors and capacitors."""
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             ".include %s/continuous/parameters_fet_%s.spice" % (KIT, process),
+             ".include %s/continuous/parameters_res_nom.spice" % KIT,
+             ".include %s/continuous/parameters_cap_nom.spice" % KIT]
+    for model in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(".include %s/continuous/models_%s.spice" % (KIT, model))
+    lines += [".include %s/corners/%s.spice" % (KIT, process),
+              ".include %s/corners/%s/specialized_cells.spice" % (KIT, process),
+              ".include %s/rescap/res_typical__cap_typical.spice" % KIT,
+              ".include %s/rescap/res_typical__cap_typical__lin.spice" % KIT,
+              ".temp %g" % temperature, ".param vdd=%g" % supply]
+    return "\n".join(lines) + "\n"
+
+
+def at_temperature(header, temperature):
+    if not re.search(r"^\.temp ", header, re.M):
+        raise SpreadError("the corner header sets no temperature")
+    return re.sub(r"^\.temp .*$", ".temp %g" % temperature, header, flags=re.M)
+
+
+# RUNS
+def run_deck(name, text):
+    folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICE_INIT)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=900)
+    text_log = open(os.path.join(folder, "run.log")).read()
+    if result.returncode != 0 or re.search(r"^Error", text_log, re.M):
+        raise SpreadError("ngspice failed in %s, see %s/run.log" % (name, folder))
+    return folder
+
+
+def deck_body(path):
+    lines = open(os.path.join(ROOT, path)).read().splitlines()
+    return "\n".join(lines[1:]) + "\n"
+
+
+def hit(name, header, netlist, extra=""):
+    text = "%s\n%s.include %s\n%s%s" % (name, header, netlist, extra, deck_body("benches/hit.sp"))
+    folder = run_deck(name, text)
+    return figures.hit_figures(os.path.join(folder, "hit.txt"))
+
+
+def temperature_sweep(header, netlist, supply, step=1.0):
+    """Latch level at the end of a run started idle and of one started active, at each temperature."""
+    body = deck_body("benches/spread_sweep.sp").replace(
+        ".control\n", ".control\nset supply = %g\nset step = %g\n" % (supply, step), 1)
+    folder = run_deck("sweep", "sweep\n%s.include %s\n%s" % (header, netlist, body))
+    try:
+        table = numpy.loadtxt(os.path.join(folder, "sweep.txt"), ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SpreadError("unreadable sweep: %s" % error) from error
+    expected = numpy.arange(SWEEP_LOW_C, SWEEP_HIGH_C + step / 2, step)
+    if table.shape != (expected.size, 3) or not numpy.allclose(table[:, 0], expected):
+        raise SpreadError("the sweep did not cover %g to %g C" % (SWEEP_LOW_C, SWEEP_HIGH_C))
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+# CONTROL STATES
+# Node sets that start the operating point in one state of the hysteretic control. The
+# state is then asserted from ctl at the end of the hit.
+# The levels are shares of the supply.
+FORCE = {
+    "active": {"xbench.xpixel.xcontrol.x": 0.0, "xbench.xpixel.xcontrol.y": 1.0,
+               "xbench.xpixel.xcontrol.z": 0.0},
+    "idle": {"xbench.xpixel.xcontrol.x": 1.0, "xbench.xpixel.xcontrol.y": 0.0,
+             "xbench.xpixel.xcontrol.z": 1.0},
+}
+
+
+def nodeset(state, supply):
+    return ".nodeset " + " ".join("v(%s)=%.4g" % (node, share * supply)
+                                  for node, share in FORCE[state].items()) + "\n"
+
+
+def is_active(control_volts):
+    return control_volts > figures.CONTROL_ACTIVE_V
+
+
+def switching_points(temperatures, from_idle, from_active, supply):
+    """Turn-on (warming, idle to active) and turn-off (cooling, active to idle) temperatures.
+
+    The latch node x is low while the control is active.
+    """
+    idle_kept = from_idle > supply / 2
+    active_kept = from_active < supply / 2
+    turn_on = turn_off = None
+    if idle_kept[0] and not idle_kept.all():
+        first = numpy.argmin(idle_kept)
+        if not idle_kept[first:].any():
+            turn_on = temperatures[first]
+    if active_kept[-1] and not active_kept.all():
+        last = len(active_kept) - 1 - numpy.argmin(active_kept[::-1])
+        if not active_kept[:last + 1].any():
+            turn_off = temperatures[last]
+    always_idle = idle_kept.all() and not active_kept.any()
+    return turn_on, turn_off, always_idle
+
+
+def forced_hit(name, header, netlist, temperature, state, supply):
+    result = hit(name, at_temperature(header, temperature), netlist, nodeset(state, supply))
+    if is_active(result["control_end_v"]) != (state == "active"):
+        raise SpreadError("%s: forced %s, but the control ended at %.3f V" % (name, state, result["control_end_v"]))
+    return result["gain_uv_per_e"]
+
+
+def spread_figures(header, netlist, temperature, supply):
+    reference = hit("reference", kit_header("tt", 27.0, 1.8), netlist)
+    if is_active(reference["control_end_v"]):
+        raise SpreadError("the control is active in the typical reference hit")
+    nominal = mos_header(header)
+
+    temperatures, from_idle, from_active = temperature_sweep(header, netlist, supply)
+    turn_on, turn_off, always_idle = switching_points(temperatures, from_idle, from_active, supply)
+    switches = turn_on is not None and turn_off is not None
+    warmed_up_active = numpy.interp(temperature, temperatures, from_idle) < supply / 2
+    corner_state = "active" if warmed_up_active else "idle"
+    values = {
+        "control_switches": float(switches),
+        "control_idle": float(always_idle),
+        "control_active_at_corner": float(warmed_up_active),
+    }
+    try:
+        gain = forced_hit("corner", header, netlist, temperature, corner_state, supply)
+    except SpreadError:
+        # Close to a switching point the sweep can miss a slow flip of the latch, so the
+        # corner takes the other state if the first does not hold.
+        corner_state = "idle" if corner_state == "active" else "active"
+        values["control_active_at_corner"] = float(corner_state == "active")
+        gain = forced_hit("corner", header, netlist, temperature, corner_state, supply)
+    mos_gain = forced_hit("corner_nominal", nominal, netlist, temperature, corner_state, supply)
+
+    if switches:
+        values.update(turn_on_c=turn_on, turn_off_c=turn_off, band_c=turn_on - turn_off)
+        sides = {"idle": (turn_on - SIDE_STEP_C, "idle"), "active": (turn_on + SIDE_STEP_C, "active")}
+    else:
+        sides = {}
+        for state, end in (("idle", SWEEP_LOW_C), ("active", SWEEP_HIGH_C)):
+            found = numpy.interp(end, temperatures, from_idle) < supply / 2
+            sides[state] = (end, "active" if found else "idle")
+    side_gains = {}
+    for side, (side_temperature, state) in sides.items():
+        side_gains[side] = forced_hit(side + "_side", header, netlist, side_temperature, state, supply)
+        side_gains["mos_" + side] = forced_hit(side + "_side_nominal", nominal, netlist, side_temperature,
+                                               state, supply)
+
+    reference_gain = reference["gain_uv_per_e"]
+    values.update(
+        gain_pct=measure.spread_percent(gain, reference_gain),
+        mos_gain_pct=measure.spread_percent(mos_gain, reference_gain),
+        idle_side_pct=measure.spread_percent(side_gains["idle"], reference_gain),
+        active_side_pct=measure.spread_percent(side_gains["active"], reference_gain),
+        mos_idle_side_pct=measure.spread_percent(side_gains["mos_idle"], reference_gain),
+        mos_active_side_pct=measure.spread_percent(side_gains["mos_active"], reference_gain),
+        reference_gain_uv_per_e=reference_gain,
+    )
+    return values
+
+
+def mos_header(header):
+    """The corner's own header with nominal resistors and capacitors."""
+    replaced = header
+    for kind in ("res", "cap"):
+        replaced = re.sub(r"parameters_%s_\w+\.spice" % kind, "parameters_%s_nom.spice" % kind, replaced)
+    replaced = re.sub(r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice",
+                      lambda match: "rescap/res_typical__cap_typical%s.spice" % (match.group(1) or ""), replaced)
+    if replaced.count("parameters_res_nom") != 1 or replaced.count("res_typical__cap_typical") != 2:
+        raise SpreadError("the corner header does not hold the kit's resistor and capacitor sections")
+    return replaced
+
+
+def main():
+    try:
+        header = open(os.environ["SIGNOFF_HEADER"]).read()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        open(netlist).close()
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        supply = float(os.environ["SIGNOFF_VDD"])
+        values = spread_figures(header, netlist, temperature, supply)
+    except (KeyError, OSError, SpreadError, measure.MeasurementError, subprocess.TimeoutExpired) as error:
+        sys.exit("spread failed: %s" % error)
+    for name, value in values.items():
+        print("%s = %.6g" % (name, value))
+
+
+if __name__ == "__main__":
+    main()
