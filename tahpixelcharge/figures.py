@@ -122,6 +122,13 @@ def loop_figures(path):
     return {"phase_margin_deg": margin, "crossover_mhz": crossover * 1e-6}
 
 
+# REPLICA
+def replica_figures(path):
+    frequency, (magnitude,) = measure.read_wrdata(path, 1)
+    peak, bandwidth = measure.peaking(frequency, magnitude)
+    return {"peaking_db": peak, "bandwidth_mhz": bandwidth * 1e-6}
+
+
 BENCHES = {
     "hit": (hit_figures, "hit.txt"),
     "linearity": (linearity_figures, "linearity.txt"),
@@ -129,6 +136,7 @@ BENCHES = {
     "recovery": (recovery_figures, "recovery.txt"),
     "startup": (startup_figures, "startup.txt"),
     "loop": (loop_figures, "loop.txt"),
+    "replica": (replica_figures, "replica.txt"),
 }
 
 

@@ -138,6 +138,17 @@ def phase_margin(frequency, loop):
     return frequency[k] * (frequency[k + 1] / frequency[k]) ** share, 180.0 - lag
 
 
+def peaking(frequency, magnitude):
+    """Peaking over the low-frequency level in dB, and the frequency where the response is 3 dB down."""
+    if magnitude.size < 3 or not numpy.all(magnitude > 0):
+        raise MeasurementError("the response needs at least three positive points")
+    level = magnitude[0]
+    below = numpy.nonzero(magnitude < level / math.sqrt(2.0))[0]
+    if below.size == 0:
+        raise MeasurementError("the response does not fall 3 dB within the sweep")
+    return 20.0 * math.log10(numpy.max(magnitude) / level), frequency[below[0]]
+
+
 # SPREAD
 def spread_percent(gain, reference):
     if not (gain > 0 and reference > 0):

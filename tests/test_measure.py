@@ -178,6 +178,33 @@ def test_phase_margin_fails_without_a_crossing():
         measure.phase_margin(frequency, one_pole_loop(0.5, 1e4, 1e8, frequency))
 
 
+def second_order(frequency, corner, damping):
+    s = 1j * frequency / corner
+    return numpy.abs(1.0 / (1 + 2 * damping * s + s * s))
+
+
+def test_peaking_of_a_damped_pair_is_zero():
+    frequency = numpy.logspace(3, 9, 601)
+    peak, bandwidth = measure.peaking(frequency, second_order(frequency, 1e6, 1.0))
+    assert peak == pytest.approx(0.0, abs=1e-6)
+    # Two real poles at 1 MHz are 3 dB down at 0.644 MHz.
+    assert bandwidth == pytest.approx(0.644e6, rel=3e-2)
+
+
+def test_peaking_of_a_light_pair():
+    frequency = numpy.logspace(3, 9, 6001)
+    damping = 0.3
+    expected = -20 * math.log10(2 * damping * math.sqrt(1 - damping ** 2))
+    peak, _ = measure.peaking(frequency, second_order(frequency, 1e6, damping))
+    assert peak == pytest.approx(expected, abs=0.02)
+
+
+def test_peaking_needs_the_response_to_fall():
+    frequency = numpy.logspace(3, 5, 21)
+    with pytest.raises(measure.MeasurementError):
+        measure.peaking(frequency, second_order(frequency, 1e7, 1.0))
+
+
 # SPREAD
 def test_spread_sign():
     assert measure.spread_percent(22.0, 20.0) == pytest.approx(10.0)

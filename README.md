@@ -45,6 +45,7 @@ passives high) and fast (ff, 1.9 V, 70 C, passives low).
 | supply current, control idle (uA) | at most 40 | 30.3 | | |
 | residual 5 us after 20000 e (%) | stretch, at most 5 | 12.7 | 27.3 | 6.2 |
 | loop phase margin (degrees) | at least 60 | 71.7 | 69.9 | 71.6 |
+| peaking of the feedback replica's loop (dB) | at most 1 (own row) | 0 | 0 | 0 |
 | start-up to within 5 mV (us) | at most 200 | 12.1 | 41.1 | 60.7 |
 | MF discharge beyond the leakage (nA) | 0.2 to 2 (own row, also over 30 samples) | 0.55 | 0.47 | 0.62 |
 | control turn-on and turn-off (C) | inside 0 to 70 at fast (own row) | idle | idle | 53 and 39 |
