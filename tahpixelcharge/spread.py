@@ -18,7 +18,6 @@ setcs sourcepath = ( $sourcepath '%s' )
 SWEEP_LOW_C = 0.0
 SWEEP_HIGH_C = 70.0
 SIDE_STEP_C = 1.0
-CONTROL = "xbench.xpixel.ctl"
 
 
 class SpreadError(Exception):
