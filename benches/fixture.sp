@@ -33,3 +33,20 @@ xpixel vdd 0 in out ibias csa_pixel
 cload out 0 1p
 xsensor in sensor
 .ends sensed_pixel
+
+* PIXEL FROM ITS BLOCKS
+* For benches that must reach inside csa_core: the gain stage input, the feedback input and
+* the feedback's vbn are separate ports. The wire loads are those of csa_core and csa_pixel.
+.subckt pixel_blocks vdd gain_in feedback_in vbn feedback_vbn
+xreference vdd ibias reference
+xbias vdd 0 ibias vbn vcasn vbp csa_bias
+xcontrol vdd 0 fold vbn vbp ctl csa_control
+xgain vdd 0 gain_in csa_out fold vbn vcasn vbp csa_gain
+xfeedback vdd 0 feedback_in csa_out feedback_vbn vcasn vbp ctl csa_feedback
+xbuffer vdd 0 csa_out out vbp csa_buffer
+cload out 0 1p
+cwire_in feedback_in 0 8f
+cwire_csa_out csa_out 0 10f
+cwire_fold fold 0 3f
+cwire_out out 0 10f
+.ends pixel_blocks

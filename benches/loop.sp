@@ -3,21 +3,9 @@ loop: loop gain of the CSA broken at the input device gate
 
 vdd vdd 0 {vdd}
 vinj vinj 0 {vdd}
-xreference vdd ibias reference
-xbias vdd 0 ibias vbn vcasn vbp csa_bias
-xcontrol vdd 0 fold vbn vbp ctl csa_control
-xgain vdd 0 gate csa_out fold vbn vcasn vbp csa_gain
-xfeedback vdd 0 in csa_out vbn vcasn vbp ctl csa_feedback
-xbuffer vdd 0 csa_out out vbp csa_buffer
-cload out 0 1p
+xblocks vdd gate in vbn vbn pixel_blocks
 xsensor in sensor
 xinjector vinj in drive 0 injector
-
-* WIRE LOADS OF THE CORE AND PIXEL
-cwire_in in 0 8f
-cwire_csa_out csa_out 0 10f
-cwire_fold fold 0 3f
-cwire_out out 0 10f
 
 * BREAK
 * The inductor closes the loop at DC only. A copy of M1 at its bias keeps the gate load on in.

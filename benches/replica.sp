@@ -2,15 +2,10 @@ replica: closed-loop response of the feedback replica to a fold current disturba
 .include benches/fixture.sp
 
 vdd vdd 0 {vdd}
-xreference vdd ibias reference
-xbias vdd 0 ibias vbn vcasn vbp csa_bias
-
-xcontrol vdd 0 fold vbn vbp ctl csa_control
-xgain vdd 0 in csa_out fold vbn vcasn vbp csa_gain
-xfeedback vdd 0 in csa_out vbn_feedback vcasn vbp ctl csa_feedback
+vinj vinj 0 {vdd}
+xblocks vdd in in vbn vbn_feedback pixel_blocks
 xsensor in sensor
-cwire_in in 0 8f
-cwire_out csa_out 0 10f
+xinjector vinj in drive 0 injector
 
 * DISTURBANCE
 * A small signal on the replica's sink gate moves the current at its fold node.
@@ -18,7 +13,7 @@ vdisturb vbn_feedback vbn dc 0 ac 1
 
 .control
 ac dec 50 10 1g
-let response = mag(v(xfeedback.rin))
+let response = mag(v(xblocks.xfeedback.rin))
 wrdata replica.txt response
 .endc
 .end

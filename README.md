@@ -27,7 +27,7 @@ weakest (ff and hot), adds 4 uA at the fold node through a gate slowed to about 
 
 Every figure below is from the schematic with estimated wire loads (the core is not drawn
 yet), from the sign-off run of the first cut, `signoff run signoff/tahpixelcharge.toml` at
-the commit that adds this table. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C,
+the commit that last changed this table. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C,
 passives high) and fast (ff, 1.9 V, 70 C, passives low).
 
 | figure | limit | tt | slow | fast |
