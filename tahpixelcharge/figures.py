@@ -19,9 +19,10 @@ def _print(name, value):
 
 # HIT
 def hit_figures(path, start=HIT_START):
-    time, (out, probe, control, _core) = measure.read_wrdata(path, 4)
+    time, (out, probe, control, core) = measure.read_wrdata(path, 4)
     charge = measure.hit_charge(time, probe, start, HIT_WIDTH)
     baseline, height, peak_time = measure.falling_pulse(time, out, start, start + 2e-6)
+    core_height = measure.falling_pulse(time, core, start, start + 2e-6)[1]
     back = measure.return_time(time, out, baseline, height, peak_time, start)
     gain = height / charge
     return {
@@ -30,6 +31,7 @@ def hit_figures(path, start=HIT_START):
         "gain_uv_per_e": gain * 1e6,
         "peak_mv": gain * measure.NOMINAL_HIT_E * 1e3,
         "peak_raw_mv": height * 1e3,
+        "buffer_ratio": height / core_height,
         "peaking_ns": (peak_time - start) * 1e9,
         "return_us": back * 1e6,
         "baseline_v": baseline,
