@@ -2,15 +2,16 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := csa_gain csa_feedback csa_buffer csa_bias csa_control
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/tahpixelcharge.toml
 CORNER ?= tt
 
-.PHONY: all setup netlist hit test sim signoff clean
+.PHONY: all setup netlist layout hit test sim signoff clean
 
-all: netlist
+all: netlist layout
 
 # SET-UP
 setup: build/.setup
@@ -21,12 +22,24 @@ build/.setup: requirements.txt
 	@touch $@
 
 # NETLISTS
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/csa_core.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder.
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@test -s $@
+
+# The drawn core is compared against its two leaves under the hand-written top.
+build/netlist/csa_core.spice: spice/csa_core.spice build/netlist/csa_gain.spice build/netlist/csa_feedback.spice
+	cat $^ > $@
+
+# LAYOUT
+layout: build/gds/csa_core.gds
+
+build/gds/csa_core.gds: layout/csa_core.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 
 # MAIN JOB
@@ -42,7 +55,7 @@ sim: setup netlist
 	signoff sim $(MAIN) $(BENCH) --corner $(CORNER)
 
 # SIGN-OFF
-signoff: setup netlist
+signoff: setup netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

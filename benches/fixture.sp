@@ -36,13 +36,13 @@ xsensor in sensor
 
 * PIXEL FROM ITS BLOCKS
 * For benches that must reach inside csa_core: the gain stage input, the feedback input and
-* the feedback's vbn are separate ports. The wire loads are those of csa_core and csa_pixel.
-.subckt pixel_blocks vdd gain_in feedback_in vbn feedback_vbn
+* the replica's sink gate are separate ports. The wire loads are those of csa_core and csa_pixel.
+.subckt pixel_blocks vdd gain_in feedback_in vsink feedback_vsink
 xreference vdd ibias reference
 xbias vdd 0 ibias vbn vcasn vbp csa_bias
 xcontrol vdd 0 fold vbn vbp ctl csa_control
-xgain vdd 0 gain_in csa_out fold vbn vcasn vbp csa_gain
-xfeedback vdd 0 feedback_in csa_out feedback_vbn vcasn vbp ctl csa_feedback
+xgain vdd 0 gain_in csa_out fold vcasn vbp vsink csa_gain
+xfeedback vdd 0 feedback_in csa_out feedback_vsink vcasn vbp ctl csa_feedback
 xbuffer vdd 0 csa_out out vbp csa_buffer
 cload out 0 1p
 cwire_in feedback_in 0 8f

@@ -8,18 +8,19 @@ vinj vinj 0 {vdd}
 xbench vdd in out sensed_pixel
 
 * INJECTION
-* One hit every 12 us, each 30 ns long. The small drives are raised because the mirror
-* turns on late, so the measured charges span 1000 to 20000 e.
+* One hit every 12 us, each 30 ns long. The injector turns on late and its efficiency moves
+* with the corner, so the end drives reach past 1000 and 20000 e of measured charge at every
+* corner and crossing, and the measurement fails where they do not.
 xinjector vinj probe drive hold injector
 vprobe probe in 0
-ipulse drive 0 pwl(0 0 2u 0 2.001u 1.2u 2.03u 1.2u 2.031u 0
+ipulse drive 0 pwl(0 0 2u 0 2.001u 0.8u 2.03u 0.8u 2.031u 0
 + 14u 0 14.001u 1.5u 14.03u 1.5u 14.031u 0
 + 26u 0 26.001u 2.3u 26.03u 2.3u 26.031u 0
 + 38u 0 38.001u 3u 38.03u 3u 38.031u 0
 + 50u 0 50.001u 4.6u 50.03u 4.6u 50.031u 0
 + 62u 0 62.001u 6.6u 62.03u 6.6u 62.031u 0
 + 74u 0 74.001u 9u 74.03u 9u 74.031u 0
-+ 86u 0 86.001u 12u 86.03u 12u 86.031u 0)
++ 86u 0 86.001u 13u 86.03u 13u 86.031u 0)
 vhold hold 0 pwl(0 0 1.99u 0 1.991u {vdd} 2.033u {vdd} 2.034u 0
 + 13.99u 0 13.991u {vdd} 14.033u {vdd} 14.034u 0
 + 25.99u 0 25.991u {vdd} 26.033u {vdd} 26.034u 0

@@ -3,7 +3,7 @@ loop: loop gain of the CSA broken at the input device gate
 
 vdd vdd 0 {vdd}
 vinj vinj 0 {vdd}
-xblocks vdd gate in vbn vbn pixel_blocks
+xblocks vdd gate in vsink vsink pixel_blocks
 xsensor in sensor
 xinjector vinj in drive 0 injector
 

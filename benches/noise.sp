@@ -13,7 +13,7 @@ xbench vdd in out sensed_pixel
 * INJECTION
 xinjector vinj probe drive hold injector
 vprobe probe in 0
-ipulse drive 0 pulse(0 3u 2u 1n 1n 29n 1)
+ipulse drive 0 pulse(0 3.7u 2u 1n 1n 29n 1)
 vhold hold 0 pulse(0 {vdd} 1.99u 1n 1n 42n 1)
 
 .option method=gear itl1=1000 gminsteps=20
@@ -32,17 +32,17 @@ op
 let control = v(xbench.xpixel.ctl)
 set operating_control = $&control
 
+* NOISE AND ITS SOURCES
+* The summary at every point puts each device's integrated noise in noise2.
 save all
-noise v(out) vinj dec 20 1k 1g
+noise v(out) vinj dec 20 1k 1g 1
 setplot noise2
-let noise_total = onoise_total
-set output_noise = $&noise_total
+print all > noise_devices.txt
 
 save v(out) i(vprobe) v(xbench.xpixel.ctl) v(xbench.xpixel.csa_out)
 tran 1n 12.1u 0 2n
 wrdata noise_hit.txt v(out) i(vprobe) v(xbench.xpixel.ctl) v(xbench.xpixel.csa_out)
 echo "powerup_control_v = $powerup_control" > noise_states.txt
 echo "operating_control_v = $operating_control" >> noise_states.txt
-echo "output_noise_v = $output_noise" >> noise_states.txt
 .endc
 .end

@@ -3,13 +3,13 @@ replica: closed-loop response of the feedback replica to a fold current disturba
 
 vdd vdd 0 {vdd}
 vinj vinj 0 {vdd}
-xblocks vdd in in vbn vbn_feedback pixel_blocks
+xblocks vdd in in vsink vsink_feedback pixel_blocks
 xsensor in sensor
 xinjector vinj in drive 0 injector
 
 * DISTURBANCE
 * A small signal on the replica's sink gate moves the current at its fold node.
-vdisturb vbn_feedback vbn dc 0 ac 1
+vdisturb vsink_feedback vsink dc 0 ac 1
 
 .control
 ac dec 50 10 1g

@@ -162,3 +162,22 @@ C {devices/lab_pin.sym} 1420 -570 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l31 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1420 -600 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {MOS capacitor, holds vbp against drain kicks} 1440 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MNcap
+W=20
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -430 0 0 {name=l900 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 -370 0 0 {name=l901 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 -400 0 0 {name=l902 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 1420 -400 0 0 {name=l903 sig_type=std_logic lab=vss}
+T {MOS capacitor, 1.7 pF, keeps the cascode gate quiet} 1440 -450 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ C {devices/iopin.sym} 0 -1000 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 -980 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 0 -960 0 0 {name=p3 lab=in}
 C {devices/iopin.sym} 0 -940 0 0 {name=p4 lab=out}
-C {devices/ipin.sym} 0 -920 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} 0 -920 0 0 {name=p5 lab=vsink}
 C {devices/ipin.sym} 0 -900 0 0 {name=p6 lab=vcasn}
 C {devices/ipin.sym} 0 -880 0 0 {name=p7 lab=vbp}
 C {devices/ipin.sym} 0 -860 0 0 {name=p8 lab=ctl}
@@ -56,8 +56,8 @@ C {devices/lab_pin.sym} 1020 -800 0 0 {name=l10 sig_type=std_logic lab=vdd}
 T {full copy of M1 to cut MF spread from mismatch} 1040 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -800 0 0 {name=MR0
 W=40
-L=2
-nf=8
+L=8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,7 +70,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -830 0 0 {name=l11 sig_type=std_logic lab=rfold}
 C {devices/lab_pin.sym} 1420 -770 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 -800 0 0 {name=l13 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1380 -800 0 0 {name=l13 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 1420 -800 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {copy of M0} 1440 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MR2
@@ -130,44 +130,6 @@ C {devices/lab_pin.sym} 1020 -570 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l25 sig_type=std_logic lab=rin}
 C {devices/lab_pin.sym} 1020 -600 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {MOS capacitor, keeps the replica loop stable} 1040 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -600 0 0 {name=MT1
-W=0.42
-L=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -630 0 0 {name=l27 sig_type=std_logic lab=vgf}
-C {devices/lab_pin.sym} 1420 -570 0 0 {name=l28 sig_type=std_logic lab=ntap}
-C {devices/lab_pin.sym} 1380 -600 0 0 {name=l29 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1420 -600 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {upper half of the 12 nA tap} 1440 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MT2
-W=0.42
-L=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -430 0 0 {name=l31 sig_type=std_logic lab=ntap}
-C {devices/lab_pin.sym} 220 -370 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l33 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {lower half of the tap} 240 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MS1
 W=4
 L=2
@@ -259,7 +221,7 @@ C {devices/lab_pin.sym} 620 -230 0 0 {name=l51 sig_type=std_logic lab=rin}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l52 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l53 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l54 sig_type=std_logic lab=rin}
-T {twenty MF units, MF runs at a twentieth of the tap} 640 -250 0 0 0.2 0.2 {}
+T {twenty MF units, MF runs at a twentieth of the 20 nA tap} 640 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MD2
 W=0.42
 L=4
@@ -602,3 +564,294 @@ C {devices/lab_pin.sym} 220 770 0 0 {name=l127 sig_type=std_logic lab=rin}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l128 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l129 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l130 sig_type=std_logic lab=rin}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MTP1
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l901 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l902 sig_type=std_logic lab=tp1}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l903 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l904 sig_type=std_logic lab=vdd}
+T {five P units in series, 200 nA} 240 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MTP2
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l905 sig_type=std_logic lab=tp1}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l906 sig_type=std_logic lab=tp2}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l907 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l908 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MTP3
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 970 0 0 {name=l909 sig_type=std_logic lab=tp2}
+C {devices/lab_pin.sym} 1020 1030 0 0 {name=l910 sig_type=std_logic lab=tp3}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l911 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l912 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MTP4
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 970 0 0 {name=l913 sig_type=std_logic lab=tp3}
+C {devices/lab_pin.sym} 1420 1030 0 0 {name=l914 sig_type=std_logic lab=tp4}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l915 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l916 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=MTP5
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 970 0 0 {name=l917 sig_type=std_logic lab=tp4}
+C {devices/lab_pin.sym} 1820 1030 0 0 {name=l918 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l919 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1820 1000 0 0 {name=l920 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MTD
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1170 0 0 {name=l921 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 220 1230 0 0 {name=l922 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l923 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 220 1200 0 0 {name=l924 sig_type=std_logic lab=vss}
+T {N unit diode at 200 nA} 240 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MTN1
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l925 sig_type=std_logic lab=vgf}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l926 sig_type=std_logic lab=tn1}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l927 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l928 sig_type=std_logic lab=vss}
+T {ten N units in series, 20 nA tap} 640 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MTN2
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1170 0 0 {name=l929 sig_type=std_logic lab=tn1}
+C {devices/lab_pin.sym} 1020 1230 0 0 {name=l930 sig_type=std_logic lab=tn2}
+C {devices/lab_pin.sym} 980 1200 0 0 {name=l931 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l932 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MTN3
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 1170 0 0 {name=l933 sig_type=std_logic lab=tn2}
+C {devices/lab_pin.sym} 1420 1230 0 0 {name=l934 sig_type=std_logic lab=tn3}
+C {devices/lab_pin.sym} 1380 1200 0 0 {name=l935 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 1420 1200 0 0 {name=l936 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MTN4
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1370 0 0 {name=l937 sig_type=std_logic lab=tn3}
+C {devices/lab_pin.sym} 220 1430 0 0 {name=l938 sig_type=std_logic lab=tn4}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l939 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 220 1400 0 0 {name=l940 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MTN5
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1370 0 0 {name=l941 sig_type=std_logic lab=tn4}
+C {devices/lab_pin.sym} 620 1430 0 0 {name=l942 sig_type=std_logic lab=tn5}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l943 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 620 1400 0 0 {name=l944 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MTN6
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1370 0 0 {name=l945 sig_type=std_logic lab=tn5}
+C {devices/lab_pin.sym} 1020 1430 0 0 {name=l946 sig_type=std_logic lab=tn6}
+C {devices/lab_pin.sym} 980 1400 0 0 {name=l947 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 1020 1400 0 0 {name=l948 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=MTN7
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 1370 0 0 {name=l949 sig_type=std_logic lab=tn6}
+C {devices/lab_pin.sym} 1420 1430 0 0 {name=l950 sig_type=std_logic lab=tn7}
+C {devices/lab_pin.sym} 1380 1400 0 0 {name=l951 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 1420 1400 0 0 {name=l952 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MTN8
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1570 0 0 {name=l953 sig_type=std_logic lab=tn7}
+C {devices/lab_pin.sym} 220 1630 0 0 {name=l954 sig_type=std_logic lab=tn8}
+C {devices/lab_pin.sym} 180 1600 0 0 {name=l955 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 220 1600 0 0 {name=l956 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=MTN9
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1570 0 0 {name=l957 sig_type=std_logic lab=tn8}
+C {devices/lab_pin.sym} 620 1630 0 0 {name=l958 sig_type=std_logic lab=tn9}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l959 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 620 1600 0 0 {name=l960 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=MTN10
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1570 0 0 {name=l961 sig_type=std_logic lab=tn9}
+C {devices/lab_pin.sym} 1020 1630 0 0 {name=l962 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=l963 sig_type=std_logic lab=tapn}
+C {devices/lab_pin.sym} 1020 1600 0 0 {name=l964 sig_type=std_logic lab=vss}

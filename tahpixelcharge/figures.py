@@ -81,23 +81,64 @@ def read_named(path, names):
     return values
 
 
+INPUT_DEVICE = "xcore.xgain.xm1."
+SINK_PATH = ["xcore.xgain.%s." % name for name in ("xm0", "xmr", "xmc", "xmrb", "xmps", "xms")]
+
+
+def device_noise(path):
+    """Each device's integrated output noise from the noise2 plot, and the total."""
+    values = read_named(path, ["onoise_total"])
+    output = {name: value for name, value in values.items() if name.startswith("onoise_total") and name != "onoise_total"}
+
+    # A device's sources are named as the device plus a suffix.
+    def parent_present(name):
+        return any(name[:cut] in output for cut in (name.rfind("."), name.rfind("_")) if cut > 0)
+
+    devices = {name: value for name, value in output.items() if not parent_present(name)}
+    if not devices:
+        raise measure.MeasurementError("%s names no device" % path)
+    total = values["onoise_total"]
+    summed = sum(value ** 2 for value in devices.values())
+    if abs(summed - total ** 2) > 0.02 * total ** 2:
+        raise measure.MeasurementError("%s: the devices add up to %.4g V rms, the total is %.4g V rms"
+                                       % (path, summed ** 0.5, total))
+    return devices, total
+
+
+def noise_share(devices, total, patterns):
+    """Share of the output noise power from devices whose name holds one of `patterns`."""
+    chosen = [value for name, value in devices.items() if any(pattern in name for pattern in patterns)]
+    if not chosen:
+        return None
+    return sum(value ** 2 for value in chosen) / total ** 2
+
+
 def noise_figures(path):
     directory = os.path.dirname(path)
     states = read_named(os.path.join(directory, "noise_states.txt"),
-                        ["powerup_control_v", "operating_control_v", "output_noise_v"])
+                        ["powerup_control_v", "operating_control_v"])
     powerup = states["powerup_control_v"] > CONTROL_ACTIVE_V
     operating = states["operating_control_v"] > CONTROL_ACTIVE_V
     if powerup != operating:
         raise measure.MeasurementError("the operating point has the control %s, power-up leaves it %s"
                                        % ("active" if operating else "idle", "active" if powerup else "idle"))
+    devices, total = device_noise(os.path.join(directory, "noise_devices.txt"))
     hit = hit_figures(path)
     gain = hit["gain_uv_per_e"] * 1e-6
-    return {
-        "enc_e": measure.enc_electrons(states["output_noise_v"], gain),
-        "output_noise_uv": states["output_noise_v"] * 1e6,
+    values = {
+        "enc_e": measure.enc_electrons(total, gain),
+        "output_noise_uv": total * 1e6,
         "gain_uv_per_e": hit["gain_uv_per_e"],
         "control_active": float(operating),
     }
+    # An extracted core has renumbered devices, so its shares cannot be named.
+    for figure, patterns in (("input_share_pct", [INPUT_DEVICE]), ("sink_share_pct", SINK_PATH)):
+        share = noise_share(devices, total, patterns)
+        if share is None:
+            print("%s not printed: no device of the schematic's names" % figure, file=sys.stderr)
+        else:
+            values[figure] = 100.0 * share
+    return values
 
 
 # RECOVERY

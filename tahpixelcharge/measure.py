@@ -100,12 +100,22 @@ def settling_time(time, voltage, final, tolerance):
 
 
 # LINEARITY
-def inl_percent(charges, peaks):
-    """Worst residual from the least-squares line through (charge, peak), of the largest hit's peak."""
+LINEAR_RANGE_E = (1000.0, 20000.0)
+
+
+def inl_percent(charges, peaks, span=LINEAR_RANGE_E):
+    """Worst residual from the least-squares line through (charge, peak), of the largest hit's peak.
+
+    The hits must bracket both ends of `span`, so the line covers the whole linear range.
+    """
     charges = numpy.asarray(charges, dtype=float)
     peaks = numpy.asarray(peaks, dtype=float)
     if charges.size < 3 or charges.size != peaks.size:
         raise MeasurementError("linearity needs at least three (charge, peak) pairs")
+    if charges.min() > span[0]:
+        raise MeasurementError("the smallest hit is %.0f e, above the %.0f e end of the range" % (charges.min(), span[0]))
+    if charges.max() < span[1]:
+        raise MeasurementError("the largest hit is %.0f e, below the %.0f e end of the range" % (charges.max(), span[1]))
     slope, offset = numpy.polyfit(charges, peaks, 1)
     residual = peaks - (slope * charges + offset)
     full_scale = peaks[numpy.argmax(charges)]

@@ -4,9 +4,31 @@ import pytest
 from tahpixelcharge import figures, measure
 
 
+M1 = "onoise_total.m.xbench.xpixel.xcore.xgain.xm1.msky130_fd_pr__pfet_01v8"
+M0 = "onoise_total.m.xbench.xpixel.xcore.xgain.xm0.msky130_fd_pr__nfet_01v8"
+MR = "onoise_total.m.xbench.xpixel.xcore.xgain.xmr.msky130_fd_pr__nfet_01v8"
+BUFFER = "onoise_total.m.xbench.xpixel.xbuffer.xm1.msky130_fd_pr__pfet_01v8"
+DETECTOR = "onoise_total_d.xbench.xsensor.ddetector"
+
+
+def write_devices(folder, noise, total=None):
+    """A noise2 listing: each device with two of its sources, and the total."""
+    lines = ["inoise_total = 1.0"]
+    for name, value in noise.items():
+        lines += ["%s = %.10e" % (name, value), "%s.id = %.10e" % (name, 0.8 * value),
+                  "%s_1overf = %.10e" % (name, 0.6 * value)]
+    if total is None:
+        total = sum(value ** 2 for value in noise.values()) ** 0.5
+    lines.append("onoise_total = %.10e" % total)
+    (folder / "noise_devices.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_states(folder, powerup, operating, noise=2e-3):
     (folder / "noise_states.txt").write_text(
-        "powerup_control_v = %g\noperating_control_v = %g\noutput_noise_v = %g\n" % (powerup, operating, noise))
+        "powerup_control_v = %g\noperating_control_v = %g\n" % (powerup, operating))
+    # M1 has 0.36 of the power and the sink path 0.20
+    write_devices(folder, {M1: 0.6 * noise, M0: 0.4 * noise, MR: 0.2 * noise, BUFFER: 0.6 * noise,
+                           DETECTOR: 0.08 ** 0.5 * noise})
 
 
 def write_hit(folder, charge_e=5000.0, height=0.1, control=0.0):
@@ -41,15 +63,62 @@ def test_noise_refuses_a_state_that_differs_from_power_up(tmp_path, powerup, ope
 
 
 def test_states_file_missing_a_name_fails(tmp_path):
-    (tmp_path / "noise_states.txt").write_text("powerup_control_v = 0\noutput_noise_v = 1e-3\n")
+    write_states(tmp_path, 0.0, 0.0)
+    (tmp_path / "noise_states.txt").write_text("powerup_control_v = 0\n")
     with pytest.raises(measure.MeasurementError, match="lacks"):
         figures.noise_figures(str(write_hit(tmp_path)))
 
 
 def test_states_file_with_an_empty_value_fails(tmp_path):
-    (tmp_path / "noise_states.txt").write_text("powerup_control_v = \noperating_control_v = 0\noutput_noise_v = 1e-3\n")
+    write_states(tmp_path, 0.0, 0.0)
+    (tmp_path / "noise_states.txt").write_text("powerup_control_v = \noperating_control_v = 0\n")
     with pytest.raises(measure.MeasurementError, match="unreadable"):
         figures.noise_figures(str(write_hit(tmp_path)))
+
+
+def test_shares_of_input_device_and_sink_path(tmp_path):
+    write_states(tmp_path, 0.0, 0.0, noise=2e-3)
+    values = figures.noise_figures(str(write_hit(tmp_path)))
+    assert values["output_noise_uv"] == pytest.approx(2000.0, rel=1e-6)
+    assert values["input_share_pct"] == pytest.approx(36.0, rel=1e-6)
+    assert values["sink_share_pct"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_shares_follow_the_devices_not_their_order(tmp_path):
+    write_states(tmp_path, 0.0, 0.0)
+    write_devices(tmp_path, {M0: 0.6e-3, M1: 0.8e-3})
+    values = figures.noise_figures(str(write_hit(tmp_path)))
+    assert values["input_share_pct"] == pytest.approx(64.0, rel=1e-6)
+    assert values["sink_share_pct"] == pytest.approx(36.0, rel=1e-6)
+
+
+def test_devices_that_do_not_add_up_fail(tmp_path):
+    write_states(tmp_path, 0.0, 0.0)
+    write_devices(tmp_path, {M1: 1e-3, M0: 1e-3}, total=2e-3)
+    with pytest.raises(measure.MeasurementError, match="add up"):
+        figures.noise_figures(str(write_hit(tmp_path)))
+
+
+def test_missing_device_listing_fails(tmp_path):
+    write_states(tmp_path, 0.0, 0.0)
+    (tmp_path / "noise_devices.txt").unlink()
+    with pytest.raises(measure.MeasurementError, match="cannot read"):
+        figures.noise_figures(str(write_hit(tmp_path)))
+
+
+def test_listing_without_a_total_fails(tmp_path):
+    write_states(tmp_path, 0.0, 0.0)
+    (tmp_path / "noise_devices.txt").write_text("onoise_total.m.x.msky130_fd_pr__pfet_01v8 = 1e-3\n")
+    with pytest.raises(measure.MeasurementError, match="lacks"):
+        figures.noise_figures(str(write_hit(tmp_path)))
+
+
+def test_renumbered_devices_print_no_share(tmp_path, capsys):
+    write_states(tmp_path, 0.0, 0.0)
+    write_devices(tmp_path, {"onoise_total.m.xbench.xpixel.xcore.m12.msky130_fd_pr__pfet_01v8": 1e-3})
+    values = figures.noise_figures(str(write_hit(tmp_path)))
+    assert "input_share_pct" not in values and "sink_share_pct" not in values
+    assert "not printed" in capsys.readouterr().err
 
 
 # HIT

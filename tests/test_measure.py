@@ -122,6 +122,26 @@ def test_inl_uses_the_largest_hit_as_full_scale_in_any_order():
     assert measure.inl_percent(charges, peaks) == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("charges", [[1500.0, 8000.0, 20000.0], [20000.0, 8000.0, 1500.0]])
+def test_inl_without_the_low_end_fails_in_any_order(charges):
+    peaks = [24e-6 * q for q in charges]
+    with pytest.raises(measure.MeasurementError, match="smallest hit is 1500"):
+        measure.inl_percent(charges, peaks)
+
+
+@pytest.mark.parametrize("charges", [[900.0, 8000.0, 19000.0], [19000.0, 8000.0, 900.0]])
+def test_inl_without_the_high_end_fails_in_any_order(charges):
+    peaks = [24e-6 * q for q in charges]
+    with pytest.raises(measure.MeasurementError, match="largest hit is 19000"):
+        measure.inl_percent(charges, peaks)
+
+
+@pytest.mark.parametrize("charges", [[1000.0, 8000.0, 20000.0], [20000.0, 1000.0, 8000.0]])
+def test_inl_at_exactly_both_ends_passes(charges):
+    peaks = [24e-6 * q for q in charges]
+    assert measure.inl_percent(charges, peaks) == pytest.approx(0.0, abs=1e-9)
+
+
 def test_inl_needs_three_pairs():
     with pytest.raises(measure.MeasurementError):
         measure.inl_percent([1000, 2000], [0.1, 0.2])

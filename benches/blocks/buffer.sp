@@ -10,15 +10,26 @@ rref vbp 0 100meg
 xp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CSA OUTPUT STAND-IN
-* A diode-connected copy of the input device at 8 uA holds in at vdd - VSG(M1)
-* at each corner. The hit is a source in series with it.
-iin rest 0 8u
-rin rest 0 100meg
-xin rest rest vddb vddb sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* A copy of the input device at 8 uA holds in at vdd - VSG(M1) at each corner. Its
+* drain sits 0.9 V below its gate, because in the gain stage M1 works at a large
+* drain-source voltage and its drain-induced barrier lowering raises the rest level by
+* 30 to 150 mV over a diode connection. The hit is a source in series with it.
+iin drain 0 8u
+rin drain 0 100meg
+xin drain rest vddb vddb sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+vshift rest drain 0.9
 vsig in rest dc 0 ac 1 pulse(0 -0.6 200n 10n 10n 2u 10u)
 
 xdut vdd 0 in out vbp csa_buffer
 cload out 0 1p
+
+* SOURCE COPY
+* Its output is forced, first to the rest level and then 0.5 V lower, so the ratio of the
+* two supply currents shows how far the current source is from saturation at rest.
+vdds vdds 0 {vdd}
+vins ins 0 dc 1
+vouts outs 0 dc 1
+xduts vdds 0 ins outs vbp csa_buffer
 
 * NOISE COPY
 * The copy is fed from ideal sources set to the operating point above. This
@@ -48,6 +59,20 @@ echo "vsd_source_v = $&vsd_source"
 echo "idd_ua = $&idd"
 set in_rest = $&in_rest
 set vbp_rest = $&vbp_rest
+set out_rest = $&out_rest
+
+* SOURCE SATURATION
+alter vins dc = $in_rest
+alter vouts dc = $out_rest
+op
+let isource_rest = -i(vdds)
+set isource_rest = $&isource_rest
+let out_low = $out_rest - 0.5
+set out_low = $&out_low
+alter vouts dc = $out_low
+op
+let source_ratio = $isource_rest / (-i(vdds))
+echo "source_ratio = $&source_ratio"
 
 * NOISE
 alter vinn dc = $in_rest

@@ -11,7 +11,7 @@ rfold fold_source fold 100
 xcontrol vdd 0 fold vbn vbp ctl csa_control
 
 .control
-save v(xcontrol.x) v(ctl) i(vfold) i(vsupply)
+save v(xcontrol.x) v(ctl) i(vfold) i(vsupply) v(vbn) v(vbp) v(xcontrol.lbn) v(xcontrol.lbp)
 
 * POWER-UP STATES
 * The latch node x is low while the control is active.
@@ -34,6 +34,18 @@ tran 0.2u 300u
 meas tran idle_current avg i(vsupply) from=250u to=300u
 let idle_ua = -1e6 * idle_current
 echo "idle_ua = $&idle_ua"
+
+* LOCAL BIAS LINES
+* The latch and the sink feed run from local copies of vbp and vbn, whose offsets set
+* the ratio of every current that the control draws.
+meas tran local_p avg v(xcontrol.lbp) from=250u to=300u
+meas tran shared_p avg v(vbp) from=250u to=300u
+meas tran local_n avg v(xcontrol.lbn) from=250u to=300u
+meas tran shared_n avg v(vbn) from=250u to=300u
+let lbp_offset_mv = 1e3 * (local_p - shared_p)
+let lbn_offset_mv = 1e3 * (local_n - shared_n)
+echo "lbp_offset_mv = $&lbp_offset_mv"
+echo "lbn_offset_mv = $&lbn_offset_mv"
 destroy all
 
 * FORCED SWITCH AT 70 C

@@ -2,7 +2,7 @@ gain: open-loop gain of csa_gain at its operating point
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 xbias vdd 0 ibias vbn vcasn vbp csa_bias
-xgain vdd 0 in out fold vbn vcasn vbp csa_gain
+xgain vdd 0 in out fold vcasn vbp vsink csa_gain
 
 * DC SERVO AND LOADS
 * The inductor holds out equal to in at DC, as MF does. The load stands for Cf in series
