@@ -11,10 +11,11 @@ vbias bias 0 5
 
 * INJECTION
 * The hold switch pulls the mirror gate to the supply between hits, so the mirror is off
-* within nanoseconds and stores no charge on its gate.
+* within nanoseconds and stores no charge on its gate. Only the output device carries
+* junction areas, because its drain is the one on in.
 .subckt injector supply out drive hold
 xinput drive drive supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=100
-xoutput out drive supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1
+xoutput out drive supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold drive hold supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 rsource supply drive 10meg
 .ends injector
@@ -48,5 +49,6 @@ cload out 0 1p
 cwire_in feedback_in 0 8f
 cwire_csa_out csa_out 0 10f
 cwire_fold fold 0 3f
+cwire_couple feedback_in csa_out 0.2f
 cwire_out out 0 10f
 .ends pixel_blocks

@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 20 -310 2 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -250 2 0 {name=l10 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=l11 sig_type=std_logic lab=lbp}
 C {devices/lab_pin.sym} 20 -280 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {0.65 uA pull-up from vbp sets the threshold current} 90 -300 0 0 0.2 0.2 {}
+T {0.65 uA pull-up from lbp sets the threshold current} 90 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=MN1
 W=1
 L=2

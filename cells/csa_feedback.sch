@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 620 -230 0 0 {name=l51 sig_type=std_logic lab=rin}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l52 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l53 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l54 sig_type=std_logic lab=rin}
-T {twenty MF units, MF runs at a twentieth of the 20 nA tap} 640 -250 0 0 0.2 0.2 {}
+T {twenty MF units, MF runs at a twentieth of the 23 nA tap} 640 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MD2
 W=0.42
 L=4
@@ -692,7 +692,7 @@ C {devices/lab_pin.sym} 620 1170 0 0 {name=l925 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l926 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l927 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l928 sig_type=std_logic lab=vss}
-T {ten N units in series, 20 nA tap} 640 1150 0 0 0.2 0.2 {}
+T {ten N units in series, 23 nA tap} 640 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MTN2
 W=4
 L=2

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 220 -830 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -770 0 0 {name=l2 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 180 -800 0 0 {name=l3 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -800 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {wide and short, near weak inversion for gm at 8 uA} 240 -850 0 0 0.2 0.2 {}
+T {wide and short, near weak inversion for gm at 9.5 uA} 240 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=M0
 W=40
 L=8
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 620 -830 0 0 {name=l5 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 620 -770 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l7 sig_type=std_logic lab=vbnf}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {ten long N units, gm/Id near 12 for low noise, sink M1 and M3} 640 -850 0 0 0.2 0.2 {}
+T {ten long N units, gm/Id 13 for low noise, sink M1 and M3} 640 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -800 0 0 {name=M2
 W=8
 L=1
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 220 -630 0 0 {name=l17 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 220 -570 0 0 {name=l18 sig_type=std_logic lab=vbnf}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l19 sig_type=std_logic lab=vfg}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {series device of the gate filter, about 20 Mohm} 240 -650 0 0 0.2 0.2 {}
+T {series device of the gate filter, about 7.5 Mohm} 240 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=MC
 W=10
 L=10
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 620 -630 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l23 sig_type=std_logic lab=vbnf}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {MOS capacitor, filter corner near 8 kHz} 640 -650 0 0 0.2 0.2 {}
+T {MOS capacitor, 0.7 pF beside M0's own 1.8 pF gate, filter corner near 9 kHz} 640 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MRB
 W=4
 L=2
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 1420 -630 0 0 {name=l969 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 -570 0 0 {name=l970 sig_type=std_logic lab=vfg}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l971 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1420 -600 0 0 {name=l972 sig_type=std_logic lab=vdd}
-T {about 60 nA into the diode} 1440 -650 0 0 0.2 0.2 {}
+T {about 120 nA, which returns through MS and adds 10% to M0's current} 1440 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPS
 W=4
 L=2

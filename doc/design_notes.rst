@@ -114,3 +114,48 @@ Overlapping symbols shorted nets
 A device placed on top of another in the control schematic joined its pins to the other's
 nets, and xschem returned 10 while still writing a netlist. The Makefile treats any
 non-zero return as a failure, which caught it.
+
+Sink noise dominated the ENC
+----------------------------
+
+The noise bench's device shares at tt put 45% of the output noise power in M0, 22% in the
+vcasn diode and its feed, 11% in M1 and 10% in MF, for an ENC of 80 e. M0 ran at a gm/Id of
+20 from the shared vbn. It now runs as ten 4/8 units at gm/Id 13 from a local 4/8 diode fed
+by one P unit, through a 20 Mohm gate filter, and vcasn carries a 1.7 pF MOS capacitor. The
+ENC is 65 e at tt, with M1 at 15% and the sink path at 40% of the power. This costs 1.2 uA
+and about 450 um2 of gate area.
+
+Control turn-off kicked ctl
+---------------------------
+
+With the latch and the ctl feed on the same local bias copy lbp, the control_switch bench
+read 529 e at fast and 0 C and 439 e at slow and 70 C when the latch turned the control
+off. The edge of x kicked lbp by 5 mV, the feed (still on at that moment) passed it to ctl as
+3 mV, and the four sink units turned that into a fold current step. A fold current step
+acts as an input offset, which reaches csa_out times one plus Cin over Cf. The feed now has
+its own bias copy lbf, and the same cases read 6.3 e and 5.9 e.
+
+Bootstrapped buffer squeezed its source
+---------------------------------------
+
+We tried to hold the follower's drain one nMOS VGS below out, so its drain-induced barrier
+lowering would cost no gain. Its VSD fell from 1.6 to 0.6 V, which raised its VSG by 60 to
+75 mV, and the current source fell into triode (0.10 V across it, block gain 0.75). A
+current source at a quarter of the reference density did not recover it. We went back to
+the plain follower, 200 um wide at L=0.15, which passes 0.86 of csa_out at the peak at tt.
+
+Buffer current near the power limit
+-----------------------------------
+
+Eight P units in the buffer's current source brought the pixel to 39.0 uA at tt, against
+40 uA. Six units give the same peak (137.4 mV at tt against 135.8 mV) at 37.0 uA.
+
+Hits did not bracket the linear range
+-------------------------------------
+
+The injector delivers about 79% of its 1:100 share and turns on late, and both move with
+the corner. With the first drives the linearity hits spanned 1190 to 20357 e at tt and
+1555 to 19100 e at fast, and the hit bench gave 4433 e for its 5618 e pulse. The smallest
+drive is now 0.8 uA and the largest 13 uA, which gives 864 to 20620 e at fast, and the hit
+bench drives 3.7 uA for 5674 e at tt. The INL measurement fails where the hits leave either
+end of 1000 to 20000 e uncovered.

@@ -91,3 +91,149 @@ requirement was eased.
      - The replica is a full copy of the gain stage (10 uA more). MF's net discharge
        current is a row over 30 mismatch samples.
      - reset bench with 30 samples
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a design review, with runs of its benches at the
+crossings of the specification's ranges (RV1 to RV7). After the repairs, a reviewer who was
+given only the specification and the changed design read the five leaves, the core and the
+pixel, ran the hit, noise, linearity, reset, startup, recovery, power and baseline benches
+at corners and crossings, and hunted faults between the parts (RR1 to RR11). Figures are
+from the schematic with estimated wire loads unless a row names the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - RV1
+     - When the latch flips at ff and 1.9 V, out dips 21.6 mV within 175 ns, because the
+       latch draws from the bias lines that the gain stage shares.
+     - serious
+     - The latch and the sink feed run from local copies of vbp and vbn (lbp, lbn), and the
+       ctl feed from a copy of its own (lbf), each with a MOS capacitor. The largest change
+       of out within 200 ns is 6.3 e at fast and 0 C and 5.9 e at slow and 70 C (turn-off),
+       and 28 e at fast and 70 C (turn-on, before lbf).
+     - control_switch bench, own row control_pseudo_hit (at most 100 e at 0 and 70 C at
+       every corner), tests of the window measurement
+   * - RV2
+     - ENC is 92.6 e at tt, 80% of it from the fold sink and its bias.
+     - serious
+     - M0 is ten 4/8 units at gm/Id 13 from a local 4/8 diode, through a gate filter whose
+       corner is near 9 kHz, and vcasn carries a 1.7 pF MOS capacitor. ENC is 65.1 e at tt,
+       62.6 e at slow and 71.6 e at fast. M1 gives 15% and the sink path 40% of the output
+       noise power at tt. Cost: 1.2 uA and about 450 um2 of gate.
+     - noise bench at every corner and crossing, which prints input_share_pct and
+       sink_share_pct
+   * - RV3
+     - The buffer passes 0.81 of csa_out at the peak, and the hit amplitude has 5% margin.
+     - serious
+     - The follower is 200 um wide at L=0.15 with six P units (7 uA). The peak ratio is
+       0.862 at tt, and the hit gives 137.4 mV at tt, 119.2 mV at slow, 154.5 mV at fast
+       and 105.0 mV at ff with high passives. A bootstrapped follower drain was tried and
+       dropped (design notes).
+     - hit bench (buffer_ratio), function_corners at the crossings, hit_amplitude on the
+       extracted core
+   * - RV4
+     - The linearity hits span 1546 to 19020 e at fast, and the hit bench delivers 4409 e
+       for its 5618 e pulse.
+     - serious
+     - Linearity drives from 0.8 to 13 uA, and the INL measurement fails when the hits leave
+       either end of 1000 to 20000 e. The hit bench drives 3.7 uA and measures 5674 e at
+       tt, printing peak_raw_mv beside peak_mv.
+     - tests of the range check (either end, both orders), linearity bench at every corner
+       and crossing, hit bench charge_e
+   * - RV5
+     - MF's net discharge spans 0.39 to 0.73 nA over corners and crossings, from a tap that
+       is no ratio of the reference.
+     - moderate
+     - MF's gate comes from a ratio tap (five P units in series into an N diode, ten N units
+       in series from vgf). MF's net discharge is 1.03 nA at tt, 0.95 nA at slow and 1.11 nA
+       at fast. The recovery stretch row reads 0.007% at tt, slow and fast.
+     - own row reset_current_corners (0.72 to 1.34 nA), reset bench over mismatch and
+       crossings, recovery bench
+   * - RV6
+     - The control's threshold rides on vdd, so at ff, 70 C and 1.7 V it stays idle.
+     - minor
+     - Listed in the crossings record with its gain (+8.6% against tt, -10.0% with nominal
+       passives, control idle). The threshold is not changed.
+     - spread bench at ff, 70 C, 1.7 V (crossings record)
+   * - RV7
+     - The estimated wire loads hold no coupling between in and csa_out.
+     - minor
+     - 0.2 fF from in to csa_out in the estimated core wiring of csa_pixel and in the
+       block fixture, until the extracted core replaces it.
+     - hit bench on the schematic, then on the extracted core
+   * - RR1
+     - Gain spread misses 15% wherever the passives cross the transistors: -25.1% at ff, 70
+       C, 1.7 V with high passives, +29.2% at ss, 0 C with low passives.
+     - high
+     - None within the specification. The MIM corner moves Cf by -21% and +25% and the
+       control senses only MOS devices. The cases are listed in the crossings record and
+       in signoff/pending with their figures.
+     - spread bench at the passive crossings (crossings record)
+   * - RR2
+     - At ff, 70 C, 1.7 V with high passives the 5618 e peak is 101.5 mV, under the 102 mV
+       of function_corners.
+     - high
+     - Listed in the crossings record and signoff/pending. It is a crossing of two of the
+       specification's crossings and follows from RR1 and RR3.
+     - hit bench at that case (crossings record)
+   * - RR3
+     - The control switches on supply rather than gain. At ff and 70 C it acts at 1.9 V and
+       not at 1.8 or 1.7 V.
+     - medium
+     - As RV6. The row on the spread with nominal passives still holds (-10.2% there).
+     - spread bench at ff, 70 C, 1.7 V
+   * - RR4
+     - Inside the hysteresis band at ff, 70 C, 1.8 V with low passives, the operating point
+       finds the control idle while power-up leaves it active, so the noise bench refuses
+       the case and the hit bench judges the idle state.
+     - medium
+     - The noise bench's state check catches it. The case lies outside the corners and the
+       listed crossings, so it is recorded in the crossings record and not mended.
+     - noise bench state check
+   * - RR5
+     - MPB feeds 119 nA, not 60 nA, and it returns through MS, so M0 carries 11.7 uA and M1
+       9.5 uA. The pixel drew 38.8 uA at tt against 40 uA.
+     - medium
+     - The notes now state the currents. The buffer's source went from eight to six P
+       units, and the pixel draws 37.0 uA at tt.
+     - power bench
+   * - RR6
+     - At ss, 1.7 V and 0 C the tap's first series device has 61 mV across it.
+     - low
+     - None needed. MF still carries 0.95 nA there.
+     - reset bench at slow and crossings
+   * - RR7
+     - The fold node's margin over M0's saturation voltage is 74 mV at ff, 0 C, 1.7 V.
+     - low
+     - None needed. INL there is 0.66%.
+     - linearity bench at the crossings
+   * - RR8
+     - With the control active at fast, MD, MK1 to MK4 and the ctl feed give 21% of the
+       output noise power.
+     - low
+     - None needed. ENC is 71.6 e at fast.
+     - noise bench at fast
+   * - RR9
+     - Several size notes disagreed with the simulation (MR, the filter corner, MPB, M0's
+       gm/Id, MP1's bias, the tap current).
+     - low
+     - Notes updated to the simulated values.
+     - reading of the schematics
+   * - RR10
+     - The block fixture lacked the in to csa_out coupling of csa_pixel.
+     - low
+     - Added to pixel_blocks.
+     - loop and replica benches
+   * - RR11
+     - The injector's devices had no junction areas, so its drain added nothing to in.
+     - low
+     - The output device, whose drain is on in, now has junction areas.
+     - hit bench
