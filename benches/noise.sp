@@ -16,6 +16,13 @@ vprobe probe in 0
 ipulse drive 0 pulse(0 3.7u 2u 1n 1n 29n 1)
 vhold hold 0 pulse(0 {vdd} 1.99u 1n 1n 42n 1)
 
+* CONTROL STATE
+* Inside the control's hysteresis band both states solve the operating point, so the node
+* sets steer it to the state that power-up reached.
+.param active = 0
+.nodeset v(xbench.xpixel.xcontrol.x)={vdd*(1-active)} v(xbench.xpixel.xcontrol.y)={vdd*active}
++ v(xbench.xpixel.xcontrol.z)={vdd*(1-active)}
+
 .option method=gear itl1=1000 gminsteps=20
 .control
 save v(out) i(vprobe) v(xbench.xpixel.ctl)
@@ -25,6 +32,10 @@ tran 20n 150u 0 200n uic
 let last = length(v(xbench.xpixel.ctl)) - 1
 let control = v(xbench.xpixel.ctl)[last]
 set powerup_control = $&control
+if control > 0.3
+  alterparam active = 1
+  reset
+end
 alter @vramp[pwl] = [ 0 0 1 0 ]
 
 * operating point state

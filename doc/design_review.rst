@@ -118,7 +118,7 @@ from the schematic with estimated wire loads unless a row names the extracted co
      - The latch and the sink feed run from local copies of vbp and vbn (lbp, lbn), and the
        ctl feed from a copy of its own (lbf), each with a MOS capacitor. The largest change
        of out within 200 ns is 6.3 e at fast and 0 C and 5.9 e at slow and 70 C (turn-off),
-       and 28 e at fast and 70 C (turn-on, before lbf).
+       and 27.8 e at fast and 70 C (turn-on).
      - control_switch bench, own row control_pseudo_hit (at most 100 e at 0 and 70 C at
        every corner), tests of the window measurement
    * - RV2
@@ -181,8 +181,8 @@ from the schematic with estimated wire loads unless a row names the extracted co
      - At ff, 70 C, 1.7 V with high passives the 5618 e peak is 101.5 mV, under the 102 mV
        of function_corners.
      - high
-     - Listed in the crossings record and signoff/pending. It is a crossing of two of the
-       specification's crossings and follows from RR1 and RR3.
+     - The buffer's six P units (RR5) raise the peak there to 102.65 mV, 0.6% above the row.
+       The case stays in the crossings configuration.
      - hit bench at that case (crossings record)
    * - RR3
      - The control switches on supply rather than gain. At ff and 70 C it acts at 1.9 V and
@@ -195,9 +195,11 @@ from the schematic with estimated wire loads unless a row names the extracted co
        finds the control idle while power-up leaves it active, so the noise bench refuses
        the case and the hit bench judges the idle state.
      - medium
-     - The noise bench's state check catches it. The case lies outside the corners and the
-       listed crossings, so it is recorded in the crossings record and not mended.
-     - noise bench state check
+     - The noise bench now sets the latch's nodes to the state that its power-up transient
+       reached before it solves the operating point, and reads 71.7 e there with the
+       control active. The hit and the other benches judge the state their operating point
+       finds, and inside the band both states are ones the pixel can hold.
+     - noise bench state check, noise bench at fast with vdd at 1.8 V
    * - RR5
      - MPB feeds 119 nA, not 60 nA, and it returns through MS, so M0 carries 11.7 uA and M1
        9.5 uA. The pixel drew 38.8 uA at tt against 40 uA.

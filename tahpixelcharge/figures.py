@@ -39,7 +39,7 @@ def hit_figures(path, start=HIT_START):
 
 
 # LINEARITY
-LINEARITY_STARTS = [2e-6 + 12e-6 * k for k in range(8)]
+LINEARITY_STARTS = [2e-6 + 12e-6 * k for k in range(9)]
 
 
 def linearity_figures(path, starts=LINEARITY_STARTS):
@@ -48,11 +48,13 @@ def linearity_figures(path, starts=LINEARITY_STARTS):
     for start in starts:
         charges.append(measure.hit_charge(time, probe, start, HIT_WIDTH))
         peaks.append(measure.falling_pulse(time, out, start, start + 2e-6)[1])
+    inl = measure.inl_percent(charges, peaks)
+    low, high = measure.LINEAR_RANGE_E
     return {
-        "inl_pct": measure.inl_percent(charges, peaks),
-        "charge_low_e": min(charges),
-        "charge_high_e": max(charges),
-        "peak_high_mv": 1e3 * max(peaks),
+        "inl_pct": inl,
+        "charge_low_e": max(charge for charge in charges if charge <= low),
+        "charge_high_e": min(charge for charge in charges if charge >= high),
+        "peak_high_mv": 1e3 * peaks[charges.index(min(charge for charge in charges if charge >= high))],
     }
 
 

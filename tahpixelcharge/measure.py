@@ -106,7 +106,8 @@ LINEAR_RANGE_E = (1000.0, 20000.0)
 def inl_percent(charges, peaks, span=LINEAR_RANGE_E):
     """Worst residual from the least-squares line through (charge, peak), of the largest hit's peak.
 
-    The hits must bracket both ends of `span`, so the line covers the whole linear range.
+    The line is fitted to the hits inside `span` and the nearest hit beyond each end, so a
+    hit far beyond the range does not count. Both ends must be bracketed.
     """
     charges = numpy.asarray(charges, dtype=float)
     peaks = numpy.asarray(peaks, dtype=float)
@@ -116,6 +117,12 @@ def inl_percent(charges, peaks, span=LINEAR_RANGE_E):
         raise MeasurementError("the smallest hit is %.0f e, above the %.0f e end of the range" % (charges.min(), span[0]))
     if charges.max() < span[1]:
         raise MeasurementError("the largest hit is %.0f e, below the %.0f e end of the range" % (charges.max(), span[1]))
+    low = charges[charges <= span[0]].max()
+    high = charges[charges >= span[1]].min()
+    used = (charges >= low) & (charges <= high)
+    if numpy.count_nonzero(used) < 3:
+        raise MeasurementError("fewer than three hits cover %.0f to %.0f e" % span)
+    charges, peaks = charges[used], peaks[used]
     slope, offset = numpy.polyfit(charges, peaks, 1)
     residual = peaks - (slope * charges + offset)
     full_scale = peaks[numpy.argmax(charges)]

@@ -65,20 +65,30 @@ def run_deck(name, text):
     return folder
 
 
-def deck_body(path):
-    lines = open(os.path.join(ROOT, path)).read().splitlines()
-    return "\n".join(lines[1:]) + "\n"
+def deck_body(path, netlist=None):
+    """A bench without its title line, and without its include of any level the netlist holds.
+
+    Where the core is drawn, the netlist holds its extraction, which must replace the deck's
+    own hand-written csa_core.
+    """
+    lines = open(os.path.join(ROOT, path)).read().splitlines()[1:]
+    if netlist is not None:
+        cells = set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
+        lines = [line for line in lines
+                 if not any(re.match(r"^\.include\s+spice/%s\.spice\s*$" % re.escape(cell), line)
+                            for cell in cells)]
+    return "\n".join(lines) + "\n"
 
 
 def hit(name, header, netlist, extra=""):
-    text = "%s\n%s.include %s\n%s%s" % (name, header, netlist, extra, deck_body("benches/hit.sp"))
+    text = "%s\n%s.include %s\n%s%s" % (name, header, netlist, extra, deck_body("benches/hit.sp", netlist))
     folder = run_deck(name, text)
     return figures.hit_figures(os.path.join(folder, "hit.txt"))
 
 
 def temperature_sweep(header, netlist, supply, step=1.0):
     """Latch level at the end of a run started idle and of one started active, at each temperature."""
-    body = deck_body("benches/spread_sweep.sp").replace(
+    body = deck_body("benches/spread_sweep.sp", netlist).replace(
         ".control\n", ".control\nset supply = %g\nset step = %g\n" % (supply, step), 1)
     folder = run_deck("sweep", "sweep\n%s.include %s\n%s" % (header, netlist, body))
     try:

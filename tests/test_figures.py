@@ -128,3 +128,35 @@ def test_hit_peak_scales_to_the_nominal_charge(tmp_path):
     assert values["charge_e"] == pytest.approx(4000.0, rel=2e-3)
     assert values["peak_raw_mv"] == pytest.approx(80.0, rel=1e-3)
     assert values["peak_mv"] == pytest.approx(80.0 * 5618.0 / 4000.0, rel=3e-3)
+
+
+# LINEARITY
+def write_linearity(folder, charges, gain=24e-6):
+    step = 2e-9
+    time = numpy.arange(int(110e-6 / step)) * step
+    current = numpy.zeros_like(time)
+    out = numpy.full_like(time, 1.6)
+    for start, charge in zip(figures.LINEARITY_STARTS, charges):
+        pulse = (time > start + 0.5e-9) & (time < start + 30.5e-9)
+        current[pulse] = charge * measure.ELECTRON / 30e-9
+        after = time >= start
+        elapsed = time[after] - start
+        out[after] -= gain * charge * numpy.minimum(elapsed / 50e-9, 1.0) * numpy.exp(-numpy.maximum(elapsed - 50e-9, 0) / 0.5e-6)
+    numpy.savetxt(folder / "linearity.txt", numpy.column_stack((time, out, time, current)))
+    return folder / "linearity.txt"
+
+
+@pytest.mark.parametrize("charges", [[200, 1500, 3000, 5000, 8000, 12000, 16000, 21000, 24000],
+                                     [24000, 1500, 21000, 5000, 200, 12000, 16000, 3000, 8000]])
+def test_linearity_reports_the_bracketing_hits(tmp_path, charges):
+    values = figures.linearity_figures(str(write_linearity(tmp_path, charges)))
+    assert values["charge_low_e"] == pytest.approx(200.0, rel=0.01)
+    assert values["charge_high_e"] == pytest.approx(21000.0, rel=0.01)
+    assert values["peak_high_mv"] == pytest.approx(24e-3 * 21000.0, rel=0.01)
+    assert values["inl_pct"] < 0.5
+
+
+def test_linearity_without_a_hit_beyond_20000_e_fails(tmp_path):
+    path = write_linearity(tmp_path, [200, 1500, 3000, 5000, 8000, 12000, 14000, 16000, 19000])
+    with pytest.raises(measure.MeasurementError, match="largest hit is 19"):
+        figures.linearity_figures(str(path))

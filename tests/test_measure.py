@@ -142,6 +142,24 @@ def test_inl_at_exactly_both_ends_passes(charges):
     assert measure.inl_percent(charges, peaks) == pytest.approx(0.0, abs=1e-9)
 
 
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5], [5, 3, 1, 4, 0, 2]])
+def test_inl_ignores_hits_beyond_the_bracketing_ones(order):
+    charges = numpy.array([200.0, 800.0, 10000.0, 21000.0, 24000.0, 26000.0])
+    peaks = 24e-6 * charges
+    peaks[2] += 0.012
+    peaks[4] -= 0.2
+    peaks[5] -= 0.3
+    # Only 800, 10000 and 21000 e count, a bump of e in the middle of three points.
+    slope, offset = numpy.polyfit(charges[1:4], peaks[1:4], 1)
+    expected = 100 * numpy.max(numpy.abs(peaks[1:4] - slope * charges[1:4] - offset)) / peaks[3]
+    assert measure.inl_percent(charges[order], peaks[order]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_inl_with_two_bracketing_hits_only_fails():
+    with pytest.raises(measure.MeasurementError, match="fewer than three"):
+        measure.inl_percent([100.0, 900.0, 21000.0, 25000.0], [0.0, 0.02, 0.5, 0.6])
+
+
 def test_inl_needs_three_pairs():
     with pytest.raises(measure.MeasurementError):
         measure.inl_percent([1000, 2000], [0.1, 0.2])

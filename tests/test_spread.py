@@ -68,3 +68,22 @@ def test_reference_header_is_the_typical_section():
     assert "parameters_fet_tt" in header and "corners/tt.spice" in header
     assert "res_typical__cap_typical" in header
     assert ".temp 27" in header and ".param vdd=1.8" in header
+
+
+# DRAWN CORE
+def test_a_drawn_core_replaces_the_hand_written_one(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt csa_core vdd vss in out fold vcasn vbp ctl\n.ends\n"
+                       ".SUBCKT csa_buffer vdd vss in out vbp\n.ends\n")
+    body = spread.deck_body("benches/hit.sp", str(netlist))
+    assert ".include spice/csa_core.spice" not in body
+    assert ".include spice/csa_pixel.spice" in body
+    assert ".include benches/fixture.sp" in body
+
+
+def test_a_schematic_netlist_keeps_the_hand_written_core(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt csa_gain vdd vss in out fold vcasn vbp vsink\n.ends\n")
+    body = spread.deck_body("benches/hit.sp", str(netlist))
+    assert ".include spice/csa_core.spice" in body
+    assert not body.startswith("hit:")

@@ -90,3 +90,49 @@ Attempt 2: transistor part set by the review's repairs
   (-25.1% and -23.2%), because there the transistor part adds to the capacitor's move
   instead of leaning against it. These cases lie outside the specification's corners and
   are listed in the crossings record.
+
+Attempt 3: a smaller control step
+---------------------------------
+
+* Change: the control's ctl feed halved (W=2.25 instead of 4.5 um), so its four sink
+  units and their replica copies add about half the current at fold. At fast the control
+  lifts the transistor part, and that lift adds to the capacitor's move there, so a smaller
+  step should pull the fast corner's total in.
+* Run: `signoff sim` of the spread bench at slow, fast and the two passive crossings, each
+  in a copy of the configuration holding that bench alone, with attempt 2's design and this
+  one change.
+* Figures:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - row
+       - slow
+       - fast
+     * - gain_spread
+       - -13.3%
+       - +11.3%
+     * - switch_idle_side
+       - -13.3%
+       - +9.1%
+     * - switch_active_side
+       - -14.2%
+       - +12.0%
+     * - mos_gain_pct (nominal passives)
+       - +5.9%
+       - -8.2%
+
+* Crossing of passives against transistors: +29.6% at ss with low passives (unchanged,
+  the control is idle there) and -24.1% at ff with high passives (from -23.6%).
+* Reading: the fast corner gains 1.1 points of margin, but the binding case, the slow
+  corner's active side at -14.2%, does not move, the control's own transistor spread at
+  fast worsens from -7.4% to -8.2%, and the ff crossing with high passives worsens. We kept
+  attempt 2's design and reverted this change.
+
+Result
+------
+
+The three rows are met on the schematic after attempt 2, with 0.8 to 5.9 points of margin,
+and their figures on the extracted core are in the sign-off run. With crossed passives the
+spread is +29.6% and -23.6%, which no change of the transistor part within the
+specification reaches, because the capacitor alone moves by -21% and +25%.

@@ -1,10 +1,10 @@
 #!/bin/bash
-# Usage: runs/crossings/run.sh CONFIG OUTPUT_FOLDER
+# Usage: runs/crossings/run.sh CONFIG OUTPUT_FOLDER [BENCHES]
 set -u
 config=$1
 output=$2
 crossings="ss_cold_high_supply ss_hot_low_supply ff_cold_low_supply ff_hot_low_supply ss_low_passives ff_high_passives"
-benches="gain_block buffer_block control_block hit linearity noise reset"
+benches=${3:-"gain_block buffer_block control_block hit linearity noise reset"}
 mkdir -p "$output"
 
 # ONE CROSSING

@@ -1,0 +1,192 @@
+Crossings
+=========
+
+The specification's corners pair the slow process with cold, low supply and high passives,
+and the fast process with hot, high supply and low passives. We also run the crossings of
+those ranges, once on the schematic after the repairs of the first cut's review and once
+on the extracted core. Each run is outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply (V)
+     - temperature (C)
+     - passives
+   * - ss_cold_high_supply
+     - ss
+     - 1.9
+     - 0
+     - high
+   * - ss_hot_low_supply
+     - ss
+     - 1.7
+     - 70
+     - high
+   * - ff_cold_low_supply
+     - ff
+     - 1.7
+     - 0
+     - low
+   * - ff_hot_low_supply
+     - ff
+     - 1.7
+     - 70
+     - low
+   * - ss_low_passives
+     - ss
+     - 1.7
+     - 0
+     - low
+   * - ff_high_passives
+     - ff
+     - 1.9
+     - 70
+     - high
+
+The configuration runs/crossings/crossings.toml holds these cases and every bench of the
+main configuration, plus the block benches. `runs/crossings/run.sh CONFIG FOLDER` runs the
+shortest bench of each block (gain, buffer, control) and the hit, linearity, noise and reset
+benches at each crossing, three crossings at a time. The spread bench was run alone at the
+passive crossings and at ff, 70 C, 1.7 V.
+
+Schematic
+---------
+
+Run: `runs/crossings/run.sh runs/crossings/crossings.toml build/crossings_schematic` at
+the commit that adds this record, with the linearity bench run again after its second top
+drive was added. Figures are from the schematic with the estimated wire loads.
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - crossing
+     - gain stage A0 (dB)
+     - fold (V)
+     - buffer gain
+     - buffer source VSD (V)
+     - control acts (block bench)
+   * - ss_cold_high_supply
+     - 62.0
+     - 0.230
+     - 0.905
+     - 0.169
+     - never
+   * - ss_hot_low_supply
+     - 59.9
+     - 0.257
+     - 0.909
+     - 0.201
+     - never
+   * - ff_cold_low_supply
+     - 55.9
+     - 0.193
+     - 0.839
+     - 0.178
+     - at 70 C, 1.8 and 1.9 V
+   * - ff_hot_low_supply
+     - 52.3
+     - 0.222
+     - 0.847
+     - 0.235
+     - at 70 C, 1.8 and 1.9 V
+   * - ss_low_passives
+     - 61.6
+     - 0.226
+     - 0.895
+     - 0.155
+     - never
+   * - ff_high_passives
+     - 51.2
+     - 0.226
+     - 0.850
+     - 0.263
+     - at 70 C, 1.8 and 1.9 V
+
+.. list-table:: Pixel
+   :header-rows: 1
+
+   * - crossing
+     - peak for 5618 e (mV)
+     - gain (uV/e)
+     - INL (%)
+     - ENC (e)
+     - MF net (nA)
+     - control in the hit
+   * - ss_cold_high_supply
+     - 119.0
+     - 21.18
+     - 0.42
+     - 62.6
+     - 0.99
+     - idle
+   * - ss_hot_low_supply
+     - 117.9
+     - 20.98
+     - 0.51
+     - 74.8
+     - 1.05
+     - idle
+   * - ff_cold_low_supply
+     - 152.1
+     - 27.07
+     - 0.46
+     - 61.0
+     - 1.00
+     - idle
+   * - ff_hot_low_supply
+     - 149.2
+     - 26.56
+     - 0.67
+     - 72.6
+     - 1.09
+     - idle
+   * - ss_low_passives
+     - 178.1
+     - 31.71
+     - 2.73 (missed)
+     - 55.4
+     - 0.95
+     - idle
+   * - ff_high_passives
+     - 105.0
+     - 18.69
+     - 0.71
+     - 80.3
+     - 1.11
+     - active
+
+Every block works at every crossing. The linearity hits bracket 1000 and 20000 e at each
+one, and the pulse height clears the 102 mV of function_corners at each one. MF's net
+current stays within 0.95 to 1.11 nA.
+
+Misses
+------
+
+* The INL at ss with low passives is 2.73% against 2%. A 20000 e hit swings csa_out by 0.73
+  V where Cf is at its low corner, while csa_out rests 0.95 V above ground at ss and 0 C
+  (one VSG of M1 below vdd) and the fold node sits at 0.23 V, so the largest hits reach the
+  cascode's edge. Listed in signoff/pending.
+* The gain spread with crossed passives is out of reach, because cap_mim_m3_1 moves Cf by
+  -21% and +25% and the transistor part adds to that move instead of leaning against it.
+  The spread bench reads +29.6% at ss with low passives (idle side +29.6%, active side
+  +27.9%) and -23.6% at ff with high passives (idle side -25.1%, active side -23.2%).
+  Listed in signoff/pending.
+* At ff, 70 C and 1.7 V the control stays idle, because its threshold rides on vdd. The
+  spread bench reads +8.6% there (-10.0% with nominal passives), inside 15%.
+
+Cases from the review
+---------------------
+
+The independent reviewer found two further cases, on the design before the buffer went to
+six P units and the ctl feed got its own bias.
+
+* At ff, 70 C, 1.7 V with high passives the 5618 e peak was 101.5 mV against the 102 mV of
+  function_corners. It now reads 102.65 mV (`signoff sim` of the hit bench at the corner
+  ff_hot_low_supply_high_passives of runs/crossings/crossings.toml), which meets the row by
+  0.6%.
+* At ff, 70 C, 1.8 V with low passives the operating point found the control idle where
+  power-up leaves it active, and the noise bench refused the case. The noise bench now
+  steers its operating point to the power-up state with node sets, and reads 71.7 e there
+  with the control active (`signoff sim` of the noise bench at fast with vdd at 1.8 V).
