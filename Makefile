@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/tahpixelcharge.toml
 CORNER ?= tt
 
-.PHONY: all setup netlist layout hit test sim signoff clean
+.PHONY: all setup netlist layout layout-png hit test sim signoff clean
 
 all: netlist layout
 
@@ -41,6 +41,11 @@ build/gds/csa_core.gds: layout/csa_core.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
+
+# doc/csa_core_layout.png is committed, and made by this rule from the GDS.
+layout-png: build/gds/csa_core.gds
+	klayout -zz -rd gds_path=$< -rd png_path=doc/csa_core_layout.png -rd png_width=600 \
+	  -rd layer_properties=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/draw_png.py
 
 # MAIN JOB
 hit: setup netlist

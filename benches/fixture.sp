@@ -37,7 +37,8 @@ xsensor in sensor
 
 * PIXEL FROM ITS BLOCKS
 * For benches that must reach inside csa_core: the gain stage input, the feedback input and
-* the replica's sink gate are separate ports. The wire loads are those of csa_core and csa_pixel.
+* the replica's sink gate are separate ports. The core's wire loads are the totals of its
+* extraction (in 4.35 fF, out 5.54 fF, fold 16.7 fF, in to out 0.148 fF), and csa_pixel's own.
 .subckt pixel_blocks vdd gain_in feedback_in vsink feedback_vsink
 xreference vdd ibias reference
 xbias vdd 0 ibias vbn vcasn vbp csa_bias
@@ -46,9 +47,10 @@ xgain vdd 0 gain_in csa_out fold vcasn vbp vsink csa_gain
 xfeedback vdd 0 feedback_in csa_out feedback_vsink vcasn vbp ctl csa_feedback
 xbuffer vdd 0 csa_out out vbp csa_buffer
 cload out 0 1p
-cwire_in feedback_in 0 8f
-cwire_csa_out csa_out 0 10f
-cwire_fold fold 0 3f
-cwire_couple feedback_in csa_out 0.2f
+cwire_in feedback_in 0 4.35f
+cwire_core_out csa_out 0 5.54f
+cwire_fold fold 0 16.7f
+cwire_couple feedback_in csa_out 0.148f
+cwire_csa_out csa_out 0 5f
 cwire_out out 0 10f
 .ends pixel_blocks

@@ -1,6 +1,12 @@
 loop: loop gain of the CSA broken at the input device gate
 .include benches/fixture.sp
 
+* LEAVES OF THE CORE
+* The loop is opened between the core's two leaves, so this bench runs on their schematics
+* while the other benches run on the extracted core.
+.include build/netlist/csa_gain.spice
+.include build/netlist/csa_feedback.spice
+
 vdd vdd 0 {vdd}
 vinj vinj 0 {vdd}
 xblocks vdd gate in vsink vsink pixel_blocks

@@ -10,9 +10,9 @@ C {devices/ipin.sym} 0 -360 0 0 {name=p3 lab=in}
 C {devices/opin.sym} 0 -340 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 0 -320 0 0 {name=p5 lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M2
-W=24
+W=48
 L=2
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,11 +27,11 @@ C {devices/lab_pin.sym} 220 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l4 sig_type=std_logic lab=out}
-T {six P units, 7 uA, follower pole near 25 MHz into 1 pF; eight gave no more peak and cost 2 uA} 240 -310 0 0 0.2 0.2 {}
+T {twelve P units, 14 uA, so the follower's pole into 1 pF sits far enough above the loop's crossover} 240 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=M1
-W=200
+W=160
 L=0.15
-nf=40
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,4 +46,4 @@ C {devices/lab_pin.sym} 220 -180 0 0 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l7 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {L=0.15 because longer raises VSG beyond the headroom; 200 um keeps it in weak inversion for the lowest VSG and best gm/gds, wider costs input capacitance and peaking time} 240 -160 0 0 0.2 0.2 {}
+T {L=0.15 because longer raises VSG beyond the headroom, 160 um near weak inversion; wider gains peak but its Cgs against the 1 pF load costs the loop's phase margin} 240 -160 0 0 0.2 0.2 {}

@@ -231,7 +231,7 @@ T {1.3 pF to vdd: z follows vdd at power-up, and the
 cap is depleted until z nears the switch threshold,
 which shortens the dead time} 2090 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -440 0 0 {name=MF
-W=4.5
+W=1.2
 L=2
 nf=1
 mult=1
@@ -242,8 +242,8 @@ C {devices/lab_pin.sym} 2020 -470 2 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 -410 2 0 {name=l70 sig_type=std_logic lab=f}
 C {devices/lab_pin.sym} 1980 -440 0 0 {name=l71 sig_type=std_logic lab=lbf}
 C {devices/lab_pin.sym} 2020 -440 2 0 {name=l72 sig_type=std_logic lab=vdd}
-T {1.08 uA feed puts ctl at the vbn level of a unit
-whose drain sits at 0.2 V} 2090 -460 0 0 0.2 0.2 {}
+T {narrow feed, about 0.3 uA, so the sink adds 1.9 uA;
+a larger step lifts the fast corner past the gain spread limit} 2090 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -280 0 0 {name=MFS
 W=4
 L=2
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 2020 170 2 0 {name=l85 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 2020 230 2 0 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l87 sig_type=std_logic lab=ctl}
 C {devices/lab_pin.sym} 2020 200 2 0 {name=l88 sig_type=std_logic lab=vss}
-T {four N units, 4 uA into fold} 2090 180 0 0 0.2 0.2 {}
+T {four N units, 1.9 uA into fold at the feed above} 2090 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 360 0 0 {name=MK2
 W=4
 L=2

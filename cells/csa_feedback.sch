@@ -36,9 +36,9 @@ C {devices/lab_pin.sym} 580 -800 0 0 {name=l5 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l6 sig_type=std_logic lab=in}
 T {subthreshold reset, one unit} 640 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -800 0 0 {name=MR1
-W=20
+W=10
 L=0.15
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,11 +53,11 @@ C {devices/lab_pin.sym} 1020 -830 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -770 0 0 {name=l8 sig_type=std_logic lab=rfold}
 C {devices/lab_pin.sym} 980 -800 0 0 {name=l9 sig_type=std_logic lab=rin}
 C {devices/lab_pin.sym} 1020 -800 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {full copy of M1 to cut MF spread from mismatch} 1040 -850 0 0 0.2 0.2 {}
+T {half copy of M1 at its density, MF spreads as with a full copy (0.79 to 1.39 nA over 30 samples)} 1040 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -800 0 0 {name=MR0
-W=40
+W=20
 L=8
-nf=10
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,11 +72,11 @@ C {devices/lab_pin.sym} 1420 -830 0 0 {name=l11 sig_type=std_logic lab=rfold}
 C {devices/lab_pin.sym} 1420 -770 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -800 0 0 {name=l13 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 1420 -800 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {copy of M0} 1440 -850 0 0 0.2 0.2 {}
+T {half copy of M0, five 4/8 units} 1440 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MR2
-W=8
+W=4
 L=1
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,11 +91,11 @@ C {devices/lab_pin.sym} 220 -630 0 0 {name=l15 sig_type=std_logic lab=rin}
 C {devices/lab_pin.sym} 220 -570 0 0 {name=l16 sig_type=std_logic lab=rfold}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l17 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {copy of M2} 240 -650 0 0 0.2 0.2 {}
+T {half copy of M2} 240 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MR3
-W=8
+W=4
 L=2
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 620 -630 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l20 sig_type=std_logic lab=rin}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l21 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {copy of M3} 640 -650 0 0 0.2 0.2 {}
+T {half copy of M3} 640 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MRC
 W=10
 L=10
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 980 -600 0 0 {name=l25 sig_type=std_logic lab=rin}
 C {devices/lab_pin.sym} 1020 -600 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {MOS capacitor, keeps the replica loop stable} 1040 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MS1
-W=4
+W=2
 L=2
 nf=1
 mult=1
@@ -148,9 +148,9 @@ C {devices/lab_pin.sym} 620 -430 0 0 {name=l35 sig_type=std_logic lab=rfold}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l37 sig_type=std_logic lab=ctl}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {N unit, replica step with the control} 640 -450 0 0 0.2 0.2 {}
+T {half N unit, replica step with the control} 640 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=MS2
-W=4
+W=2
 L=2
 nf=1
 mult=1
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 1020 -370 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l41 sig_type=std_logic lab=ctl}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MS3
-W=4
+W=2
 L=2
 nf=1
 mult=1
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 1420 -370 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l45 sig_type=std_logic lab=ctl}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MS4
-W=4
+W=2
 L=2
 nf=1
 mult=1

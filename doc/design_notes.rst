@@ -159,3 +159,53 @@ the corner. With the first drives the linearity hits spanned 1190 to 20357 e at 
 drive is now 0.8 uA and the largest 13 uA, which gives 864 to 20620 e at fast, and the hit
 bench drives 3.7 uA for 5674 e at tt. The INL measurement fails where the hits leave either
 end of 1000 to 20000 e uncovered.
+
+Top hit clipped at ss with low passives
+---------------------------------------
+
+With one top drive, the largest linearity hit reached 22783 e at ss with low passives, and
+csa_out fell to the fold node, so the INL read 4.38%. The fit now stops at the first hit
+beyond 20000 e, from two top drives (12 and 13.5 uA), which gives 2.73% there. Even a
+20000 e hit swings csa_out by 0.73 V at that crossing, against 0.72 V between its rest and
+the fold node, so the miss stays listed. Lowering vcasn would leave M0 only 34 mV above
+saturation at ff, 0 C, 1.7 V.
+
+Operating point left the power-up state
+---------------------------------------
+
+At ff, 70 C, 1.8 V the noise bench's operating point found the control idle where its
+power-up transient left it active, inside the hysteresis band, and the bench refused the
+case. The bench now sets the latch's nodes to the power-up state before the operating
+point.
+
+Wide buffer cost the loop's phase margin
+----------------------------------------
+
+After the buffer's follower went to 200 um, the loop bench read 51 degrees of phase margin at
+tt against 60, down from 72 in the first cut. With the loop's crossover near 8 MHz, the
+follower's Cgs against its 1 pF load shows csa_out a negative conductance of about
+omega squared times Cgs times CL over gm, which adds phase lag at the crossover. With a
+0.1 pF load the same loop read 68 degrees. A damping RC on csa_out or a larger csa_out
+capacitance bought the margin back only by losing 10% or more of the peak, and part of the
+wide buffer's peak was the loop's overshoot. We run the follower at 160 um on twelve P units
+(14 uA), which reads 68.4, 62.1 and 65.2 degrees at tt, slow and fast, and pay for the
+current by halving the feedback replica, whose MF spread over 30 mismatch samples stays at
+0.79 to 1.39 nA.
+
+Extracted core below the schematic
+----------------------------------
+
+The first extraction gave 7% less gain than the schematic without wire loads: 0.19 fF of
+coupling from in to out beside the MIM (3%), the wiring on out (3%) and junction geometry
+(2%). The schematic's estimate had held only the coupling. Running the out column on met3
+above the load strip brought the coupling to 0.148 fF. The block fixture now carries the
+extraction's totals for the loop and replica benches.
+
+Control step too large once Cf is low
+-------------------------------------
+
+With the twelve-unit buffer, the spread bench at fast read +18.7% for gain_spread and +18.8%
+on the active side. At ff and 70 C the control's 4.3 uA lifts the transistor part from -9.8%
+to -2.7%, and with Cf at its low corner that lift carries the total past 15%. A feed of
+0.3 uA (the sink then adds 1.9 uA) reads +14.8% and +15.0%, and the transistor part still
+rises to -5.7%.
