@@ -48,7 +48,7 @@ layout-png: build/gds/csa_core.gds
 	  -rd layer_properties=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/draw_png.py
 
 # MAIN JOB
-hit: setup netlist
+hit: setup netlist layout
 	signoff sim $(MAIN) hit --corner tt
 
 # TESTS
@@ -56,7 +56,7 @@ test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 # ONE BENCH AT ONE CORNER
-sim: setup netlist
+sim: setup netlist layout
 	signoff sim $(MAIN) $(BENCH) --corner $(CORNER)
 
 # SIGN-OFF

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l4 sig_type=std_logic lab=out}
-T {twelve P units, 14 uA, so the follower's pole into 1 pF sits far enough above the loop's crossover} 240 -310 0 0 0.2 0.2 {}
+T {twelve P units, about 12 uA, so the follower's pole into 1 pF sits far enough above the loop's crossover} 240 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=M1
 W=160
 L=0.15

@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1020 -830 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -770 0 0 {name=l8 sig_type=std_logic lab=rfold}
 C {devices/lab_pin.sym} 980 -800 0 0 {name=l9 sig_type=std_logic lab=rin}
 C {devices/lab_pin.sym} 1020 -800 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {half copy of M1 at its density, MF spreads as with a full copy (0.79 to 1.39 nA over 30 samples)} 1040 -850 0 0 0.2 0.2 {}
+T {half copy of M1 at its density, 1.2 times the offset of a full copy, MF 0.79 to 1.39 nA over 30 samples} 1040 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -800 0 0 {name=MR0
 W=20
 L=8

@@ -55,8 +55,10 @@ Schematic
 ---------
 
 Run: `runs/crossings/run.sh runs/crossings/crossings.toml build/crossings_schematic` at
-the commit that adds this record, with the linearity bench run again after its second top
-drive was added. Figures are from the schematic with the estimated wire loads.
+the commit that first added this record, with the linearity bench run again after its
+second top drive was added. Figures are from the schematic with the estimated wire loads,
+on the design after the repairs of the first cut's review and before the loop repair (a
+200 um buffer follower on six P units, a full replica and a 4.3 uA control step).
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -161,13 +163,13 @@ Every block works at every crossing. The linearity hits bracket 1000 and 20000 e
 one, and the pulse height clears the 102 mV of function_corners at each one. MF's net
 current stays within 0.95 to 1.11 nA.
 
-Misses
-------
+Misses on the schematic
+-----------------------
 
-* The INL at ss with low passives is 2.73% against 2%. A 20000 e hit swings csa_out by 0.73
+* The INL at ss with low passives was 2.73% against 2%. A 20000 e hit swings csa_out by 0.73
   V where Cf is at its low corner, while csa_out rests 0.95 V above ground at ss and 0 C
   (one VSG of M1 below vdd) and the fold node sits at 0.23 V, so the largest hits reach the
-  cascode's edge. Listed in signoff/pending.
+  cascode's edge. After the loop repair it reads 1.29% on the extracted core.
 * The gain spread with crossed passives is out of reach, because cap_mim_m3_1 moves Cf by
   -21% and +25% and the transistor part adds to that move instead of leaning against it.
   The spread bench reads +29.6% at ss with low passives (idle side +29.6%, active side
@@ -176,17 +178,127 @@ Misses
 * At ff, 70 C and 1.7 V the control stays idle, because its threshold rides on vdd. The
   spread bench reads +8.6% there (-10.0% with nominal passives), inside 15%.
 
+Extracted core
+--------------
+
+Run: `runs/crossings/run.sh runs/crossings/crossings_extracted.toml build/crossings_extracted
+"hit linearity noise reset loop"` at the commit that last changed this section, and the
+spread bench alone at three crossings in copies of that configuration. The configuration
+lists csa_core with its layout, as the main one does. The block benches of the buffer and
+the control hold no part of the core, so their schematic figures above stand, and the gain
+stage's block bench has no extracted form because the drawn unit is the whole core. The
+loop bench runs on the core's leaves with the extraction's wire totals. This is the design
+after the loop repair.
+
+.. list-table:: Pixel on the extracted core
+   :header-rows: 1
+
+   * - crossing
+     - peak for 5618 e (mV)
+     - gain (uV/e)
+     - INL (%)
+     - ENC (e)
+     - MF net (nA)
+     - loop phase margin (degrees)
+     - control in the hit
+   * - ss_cold_high_supply
+     - 106.4
+     - 18.94
+     - 1.28
+     - 64.7
+     - 1.00
+     - 61.7
+     - idle
+   * - ss_hot_low_supply
+     - 108.5
+     - 19.31
+     - 1.09
+     - 77.4
+     - 1.06
+     - 59.4 (missed)
+     - idle
+   * - ff_cold_low_supply
+     - 132.5
+     - 23.58
+     - 1.56
+     - 59.6
+     - 1.00
+     - 83.6
+     - idle
+   * - ff_hot_low_supply
+     - 134.0
+     - 23.86
+     - 1.34
+     - 71.1
+     - 1.09
+     - 77.8
+     - idle
+   * - ss_low_passives
+     - 157.3
+     - 28.00
+     - 1.29
+     - 54.1
+     - 0.96
+     - 71.3
+     - idle
+   * - ff_high_passives
+     - 96.7 (missed)
+     - 17.22
+     - 1.12
+     - 82.6
+     - 1.11
+     - 63.5
+     - active
+
+.. list-table:: Gain spread on the extracted core (spread bench)
+   :header-rows: 1
+
+   * - crossing
+     - gain_spread (%)
+     - idle side (%)
+     - active side (%)
+     - nominal passives (%)
+   * - ss_low_passives
+     - +28.0
+     - +28.0
+     - +29.6
+     - +5.3
+   * - ff_high_passives
+     - -21.3
+     - -24.6
+     - -21.2
+     - -5.6
+   * - ff_hot_low_supply
+     - +9.1
+     - +7.8
+     - +9.1
+     - -9.1
+
+Misses on the extracted core, each listed in signoff/pending:
+
+* At ff with high passives the 5618 e peak is 96.7 mV against the 102 mV of
+  function_corners, because Cf at its high corner (-20% of gain) meets the fast process
+  (-5.6% with the control acting).
+* At ss, 70 C, 1.7 V the loop's phase margin is 59.4 degrees against 60. The follower's Cgs
+  against its 1 pF load costs the margin there, and a narrower follower that holds 60
+  degrees misses the hit amplitude at tt (design notes).
+* The gain spread with crossed passives is +28.0% and -21.3%, for the reason given above.
+* At ff, 70 C, 1.7 V the control stays idle (RV6). The spread is +9.1% there, -9.1% with
+  nominal passives, inside 15%.
+
 Cases from the review
 ---------------------
 
-The independent reviewer found two further cases, on the design before the buffer went to
-six P units and the ctl feed got its own bias.
+The first independent reviewer found two further cases, on the design before the buffer went
+to six P units and the ctl feed got its own bias.
 
 * At ff, 70 C, 1.7 V with high passives the 5618 e peak was 101.5 mV against the 102 mV of
-  function_corners. It now reads 102.65 mV (`signoff sim` of the hit bench at the corner
-  ff_hot_low_supply_high_passives of runs/crossings/crossings.toml), which meets the row by
-  0.6%.
+  function_corners. On the schematic with six P units it read 102.65 mV (`signoff sim` of
+  the hit bench at the corner ff_hot_low_supply_high_passives of
+  runs/crossings/crossings.toml). After the loop repair it reads 93.3 mV on the extracted
+  core (the same bench and corner in crossings_extracted.toml), which is listed.
 * At ff, 70 C, 1.8 V with low passives the operating point found the control idle where
   power-up leaves it active, and the noise bench refused the case. The noise bench now
-  steers its operating point to the power-up state with node sets, and reads 71.7 e there
-  with the control active (`signoff sim` of the noise bench at fast with vdd at 1.8 V).
+  steers its operating point to the power-up state with node sets, and reads 71.1 e there
+  with the control active on the extracted core (`signoff sim` of the noise bench at fast
+  with vdd at 1.8 V).

@@ -167,8 +167,9 @@ With one top drive, the largest linearity hit reached 22783 e at ss with low pas
 csa_out fell to the fold node, so the INL read 4.38%. The fit now stops at the first hit
 beyond 20000 e, from two top drives (12 and 13.5 uA), which gives 2.73% there. Even a
 20000 e hit swings csa_out by 0.73 V at that crossing, against 0.72 V between its rest and
-the fold node, so the miss stays listed. Lowering vcasn would leave M0 only 34 mV above
-saturation at ff, 0 C, 1.7 V.
+the fold node. Lowering vcasn would leave M0 only 34 mV above saturation at ff, 0 C,
+1.7 V. After the loop repair the INL there reads 1.29% on the extracted core. We have not
+separated how much of that change comes from the buffer and how much from the core.
 
 Operating point left the power-up state
 ---------------------------------------
@@ -209,3 +210,14 @@ on the active side. At ff and 70 C the control's 4.3 uA lifts the transistor par
 to -2.7%, and with Cf at its low corner that lift carries the total past 15%. A feed of
 0.3 uA (the sink then adds 1.9 uA) reads +14.8% and +15.0%, and the transistor part still
 rises to -5.7%.
+
+Buffer source at a lower density cost the loop
+----------------------------------------------
+
+The second review found the buffer's twelve P units within 7 mV of saturation at slow
+(block gain 0.80 at rest). We tried the source at a quarter and at a third of the reference
+density from a local diode fed from vbn. Its VSD rose to 0.145 V at tt, but the loop read 52
+to 59 degrees at tt, because the larger source carried less current or, sized up, again
+squeezed itself. We kept the twelve units on vbp. A 140 um follower meets 60 degrees at every
+crossing but gives 119.98 mV at tt against 120, so we keep 160 um and list the loop at ss, 70
+C, 1.7 V.

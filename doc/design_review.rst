@@ -99,8 +99,10 @@ The landed first cut was read as a design review, with runs of its benches at th
 crossings of the specification's ranges (RV1 to RV7). After the repairs, a reviewer who was
 given only the specification and the changed design read the five leaves, the core and the
 pixel, ran the hit, noise, linearity, reset, startup, recovery, power and baseline benches
-at corners and crossings, and hunted faults between the parts (RR1 to RR11). Figures are
-from the schematic with estimated wire loads unless a row names the extracted core.
+at corners and crossings, and hunted faults between the parts (RR1 to RR11). A second
+reading of the same kind covered the half replica and the buffer that the loop repair
+brought (RS1 to RS6). Figures are from the schematic with estimated wire loads unless a row
+names the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -116,27 +118,31 @@ from the schematic with estimated wire loads unless a row names the extracted co
        latch draws from the bias lines that the gain stage shares.
      - serious
      - The latch and the sink feed run from local copies of vbp and vbn (lbp, lbn), and the
-       ctl feed from a copy of its own (lbf), each with a MOS capacitor. The largest change
-       of out within 200 ns is 6.3 e at fast and 0 C and 5.9 e at slow and 70 C (turn-off),
-       and 27.8 e at fast and 70 C (turn-on).
+       ctl feed from a copy of its own (lbf), each with a MOS capacitor. On the extracted
+       core the largest change of out within 200 ns is at most 5.4 e for a turn-off (tt,
+       slow and fast at 0 C, tt and slow at 70 C) and 18.9 e for the turn-on at fast and 70
+       C.
      - control_switch bench, own row control_pseudo_hit (at most 100 e at 0 and 70 C at
        every corner), tests of the window measurement
    * - RV2
      - ENC is 92.6 e at tt, 80% of it from the fold sink and its bias.
      - serious
      - M0 is ten 4/8 units at gm/Id 13 from a local 4/8 diode, through a gate filter whose
-       corner is near 9 kHz, and vcasn carries a 1.7 pF MOS capacitor. ENC is 65.1 e at tt,
-       62.6 e at slow and 71.6 e at fast. M1 gives 15% and the sink path 40% of the output
-       noise power at tt. Cost: 1.2 uA and about 450 um2 of gate.
+       corner is near 9 kHz, and vcasn carries a 1.7 pF MOS capacitor. ENC is 63.4 e at tt,
+       62.8 e at slow and 68.9 e at fast on the schematic (65.4, 64.6 and 71.0 e on the
+       extracted core). M1 gives 16% and the sink path 43% of the output noise power at tt.
+       Cost: 1.2 uA and about 450 um2 of gate.
      - noise bench at every corner and crossing, which prints input_share_pct and
        sink_share_pct
    * - RV3
      - The buffer passes 0.81 of csa_out at the peak, and the hit amplitude has 5% margin.
      - serious
-     - The follower is 200 um wide at L=0.15 with six P units (7 uA). The peak ratio is
-       0.862 at tt, and the hit gives 137.4 mV at tt, 119.2 mV at slow, 154.5 mV at fast
-       and 105.0 mV at ff with high passives. A bootstrapped follower drain was tried and
-       dropped (design notes).
+     - The follower is 160 um wide at L=0.15 on twelve P units, paid for by a half replica.
+       A 200 um follower gave 137 mV but cost the loop's phase margin (51 degrees), and a
+       bootstrapped drain and a lower-density source were tried and dropped (design notes).
+       On the extracted core the hit gives 122.9 mV at tt, 106.7 mV at slow and 139.6 mV at
+       fast, so the 138 mV aim is not reached. At ff with high passives it gives 96.7 mV
+       against 102 mV, which is listed. The INL at ss with low passives is 1.29%.
      - hit bench (buffer_ratio), function_corners at the crossings, hit_amplitude on the
        extracted core
    * - RV4
@@ -153,15 +159,17 @@ from the schematic with estimated wire loads unless a row names the extracted co
        is no ratio of the reference.
      - moderate
      - MF's gate comes from a ratio tap (five P units in series into an N diode, ten N units
-       in series from vgf). MF's net discharge is 1.03 nA at tt, 0.95 nA at slow and 1.11 nA
-       at fast. The recovery stretch row reads 0.007% at tt, slow and fast.
+       in series from vgf). On the extracted core MF's net discharge is 1.03 nA at tt, 0.96
+       nA at slow and 1.11 nA at fast, 0.96 to 1.11 nA at the crossings and 0.80 to 1.49 nA
+       over 30 mismatch samples. The recovery stretch row reads under 0.01% at tt, slow and
+       fast.
      - own row reset_current_corners (0.72 to 1.34 nA), reset bench over mismatch and
        crossings, recovery bench
    * - RV6
      - The control's threshold rides on vdd, so at ff, 70 C and 1.7 V it stays idle.
      - minor
-     - Listed in the crossings record with its gain (+8.6% against tt, -10.0% with nominal
-       passives, control idle). The threshold is not changed.
+     - Listed in the crossings record with its gain (+9.1% against tt, -9.1% with nominal
+       passives, control idle, on the extracted core). The threshold is not changed.
      - spread bench at ff, 70 C, 1.7 V (crossings record)
    * - RV7
      - The estimated wire loads hold no coupling between in and csa_out.
@@ -181,8 +189,9 @@ from the schematic with estimated wire loads unless a row names the extracted co
      - At ff, 70 C, 1.7 V with high passives the 5618 e peak is 101.5 mV, under the 102 mV
        of function_corners.
      - high
-     - The buffer's six P units (RR5) raise the peak there to 102.65 mV, 0.6% above the row.
-       The case stays in the crossings configuration.
+     - With the buffer of RS1 the extracted core gives 93.3 mV there, and 96.7 mV at ff with
+       high passives at 1.9 V. Both are listed in signoff/pending. The case stays in the
+       crossings configuration.
      - hit bench at that case (crossings record)
    * - RR3
      - The control switches on supply rather than gain. At ff and 70 C it acts at 1.9 V and
@@ -196,16 +205,16 @@ from the schematic with estimated wire loads unless a row names the extracted co
        the case and the hit bench judges the idle state.
      - medium
      - The noise bench now sets the latch's nodes to the state that its power-up transient
-       reached before it solves the operating point, and reads 71.7 e there with the
-       control active. The hit and the other benches judge the state their operating point
+       reached before it solves the operating point, and reads 71.1 e there with the
+       control active on the extracted core. The hit and the other benches judge the state their operating point
        finds, and inside the band both states are ones the pixel can hold.
      - noise bench state check, noise bench at fast with vdd at 1.8 V
    * - RR5
      - MPB feeds 119 nA, not 60 nA, and it returns through MS, so M0 carries 11.7 uA and M1
        9.5 uA. The pixel drew 38.8 uA at tt against 40 uA.
      - medium
-     - The notes now state the currents. The buffer's source went from eight to six P
-       units, and the pixel draws 37.0 uA at tt.
+     - The notes now state the currents. The replica is a half copy, and the pixel draws
+       36.9 uA at tt with twelve P units in the buffer.
      - power bench
    * - RR6
      - At ss, 1.7 V and 0 C the tap's first series device has 61 mV across it.
@@ -239,3 +248,43 @@ from the schematic with estimated wire loads unless a row names the extracted co
      - low
      - The output device, whose drain is on in, now has junction areas.
      - hit bench
+   * - RS1
+     - With the 160 um follower the loop reads 59.5 degrees at ss, 70 C, 1.7 V and 59.6
+       degrees at ff with high passives, against 60.
+     - high
+     - A 140 um follower holds 61.6 degrees at every crossing but gives 119.98 mV at tt, so
+       the 160 um follower stays. The smaller control step lifts ff with high passives to
+       63.5 degrees. The loop at ss, 70 C, 1.7 V (59.4 degrees) is listed in
+       signoff/pending.
+     - loop bench at the crossings (crossings record)
+   * - RS2
+     - The buffer's current source has 124 mV against a 117 mV Vdsat at slow, and the
+       follower's block gain is 0.80 at rest.
+     - medium
+     - A source at a quarter and at a third of the reference density was tried and cost
+       the loop's margin (design notes). The pixel's INL is 1.20% at slow on the extracted
+       core.
+     - linearity bench at every corner and crossing
+   * - RS3
+     - The hit amplitude at tt had 10% margin on the schematic, and the redrawn core adds
+       load.
+     - medium
+     - Measured on the redrawn core: 122.9 mV at tt, 2.4% above the row.
+     - hit bench on the extracted core
+   * - RS4
+     - The supply current has 7.7% margin (36.9 uA).
+     - medium
+     - None. The buffer's twelve units hold the loop's margin.
+     - power bench
+   * - RS5
+     - The MF tap's series stack has only 125 mV at slow, and its current drops 6.6%.
+     - low
+     - None needed. MF carries 0.96 nA at slow and 0.80 to 1.49 nA over mismatch on the
+       extracted core.
+     - reset bench at every corner, crossing and mismatch sample
+   * - RS6
+     - Notes on the buffer current and the replica's spread, the fixture's wire totals and
+       the pending INL figure were stale.
+     - low
+     - Updated. The fixture carries the redrawn core's extraction totals.
+     - reading of the files

@@ -94,14 +94,21 @@ Attempt 2: transistor part set by the review's repairs
 Attempt 3: a smaller control step
 ---------------------------------
 
-* Change: the control's ctl feed halved (W=2.25 instead of 4.5 um), so its four sink
-  units and their replica copies add about half the current at fold. At fast the control
-  lifts the transistor part, and that lift adds to the capacitor's move there, so a smaller
-  step should pull the fast corner's total in.
-* Run: `signoff sim` of the spread bench at slow, fast and the two passive crossings, each
-  in a copy of the configuration holding that bench alone, with attempt 2's design and this
-  one change.
-* Figures:
+* Change: a smaller ctl feed, so the control's four sink units and their replica copies add
+  less current at fold. At fast the control lifts the transistor part, and that lift adds
+  to the capacitor's move there, so a smaller step pulls the fast corner's total in.
+* First try, on attempt 2's design: the feed halved (W=2.25 instead of 4.5 um). The fast
+  corner read +11.3% (active side +12.0%) and the slow corner did not move (-14.2% on the
+  active side), so the binding case gained nothing. We reverted it.
+* The loop repair then moved the spread. To hold the loop's phase margin above 60 degrees
+  the buffer became a 160 um follower on twelve P units, and the replica a half copy (design
+  notes). The tt reference fell to 23.49 uV/e on the schematic, and the control's lift at
+  fast grew to 7.1 points, so the fast corner read +18.7% (active side +18.8%).
+* Second try, adopted: the feed at W=1.2 um (about 0.3 uA), so the sink adds 1.9 uA instead
+  of 4.3 uA. The halved feed was run on the way and read +16.3%.
+* Run: `signoff sim` of the spread bench at slow, fast and ff with high passives on the
+  schematic, each in a copy of the configuration holding that bench alone.
+* Figures (schematic):
 
   .. list-table::
      :header-rows: 1
@@ -110,29 +117,51 @@ Attempt 3: a smaller control step
        - slow
        - fast
      * - gain_spread
-       - -13.3%
-       - +11.3%
+       - -14.3%
+       - +14.8%
      * - switch_idle_side
-       - -13.3%
-       - +9.1%
+       - -14.3%
+       - +9.7%
      * - switch_active_side
-       - -14.2%
-       - +12.0%
+       - -12.7%
+       - +15.0%
      * - mos_gain_pct (nominal passives)
-       - +5.9%
-       - -8.2%
+       - +5.2%
+       - -5.8%
 
-* Crossing of passives against transistors: +29.6% at ss with low passives (unchanged,
-  the control is idle there) and -24.1% at ff with high passives (from -23.6%).
-* Reading: the fast corner gains 1.1 points of margin, but the binding case, the slow
-  corner's active side at -14.2%, does not move, the control's own transistor spread at
-  fast worsens from -7.4% to -8.2%, and the ff crossing with high passives worsens. We kept
-  attempt 2's design and reverted this change.
+* Crossing of passives against transistors: -22.3% at ff with high passives (idle side
+  -25.4%, active side -22.3%) on the schematic. On the extracted core the spread bench reads
+  +28.0% at ss with low passives (idle side +28.0%, active side +29.6%) and -21.3% at ff with
+  high passives (-24.6% and -21.2%).
+* Reading: the fast corner's active side sits at the limit on the schematic. The control
+  still lifts the fast corner's transistor part, from -9.8% to -5.7%.
 
 Result
 ------
 
-The three rows are met on the schematic after attempt 2, with 0.8 to 5.9 points of margin,
-and their figures on the extracted core are in the sign-off run. With crossed passives the
-spread is +29.6% and -23.6%, which no change of the transistor part within the
-specification reaches, because the capacitor alone moves by -21% and +25%.
+On the extracted core, with attempt 3's step, the spread bench reads (each `signoff sim
+signoff/tahpixelcharge.toml spread --corner CORNER` in a copy of that configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - slow
+     - fast
+   * - gain_spread
+     - -13.1%
+     - +13.6%
+   * - switch_idle_side
+     - -13.1%
+     - +8.6%
+   * - switch_active_side
+     - -11.7%
+     - +13.8%
+   * - mos_gain_pct (nominal passives)
+     - +5.3%
+     - -5.6%
+
+The three rows are met at the specification's corners, with 1.2 to 6.4 points of margin.
+With crossed passives the spread is +28.0% and -21.3%, which no change of the transistor
+part within the specification reaches, because the capacitor alone moves by -21% and +25%.
+Those cases are listed in signoff/pending.

@@ -3,7 +3,7 @@
 TahPixelCharge is the charge-sensitive amplifier of one pixel of a hybrid silicon pixel
 readout chip in SKY130. It collects positive charge from a 100 fF sensor, and its buffered
 output falls by about 22 uV per electron, linear from 1000 to 20000 electrons, with an ENC
-near 100 e rms. It runs from 1.8 V (1.7 to 1.9 V) at 0 to 70 C and draws 30 uA.
+near 65 e rms. It runs from 1.8 V (1.7 to 1.9 V) at 0 to 70 C and draws 37 uA.
 
 ```
                         vdd
@@ -12,57 +12,73 @@ near 100 e rms. It runs from 1.8 V (1.7 to 1.9 V) at 0 to 70 C and draws 30 uA.
                 |        | fold
                 +--[ csa_feedback ]--+       Cf (5.5 fF MIM) and MF from csa_out to in
                          |   ^ ctl
-                  [ csa_control ]--> 4 uA extra sink into fold at the fast, hot corner
+                  [ csa_control ]--> 1.9 uA extra sink into fold at the fast, hot corner
                          |
                   [ csa_bias ] <-- ibias, 1 uA from outside the pixel
 ```
 
-The gain stage is a folded cascode with one wide, short pMOS input device. The feedback
-capacitor is reset by a subthreshold pMOS (MF) whose gate comes from a full-size replica
-of the gain stage. The buffer is a pMOS source follower. The corner control senses the
-input device's gate-source voltage against two nMOS thresholds and, where the gain stage is
-weakest (ff and hot), adds 4 uA at the fold node through a gate slowed to about 20 us.
+The gain stage is a folded cascode with one wide, short pMOS input device and a long fold
+sink whose gate is filtered near 9 kHz. The feedback capacitor is reset by a subthreshold
+pMOS (MF) whose gate comes from a half-size replica of the gain stage through a ratio tap
+of the reference. The buffer is a 160 um pMOS source follower on about 12 uA. The corner control
+senses the input device's gate-source voltage against two nMOS thresholds and, where the
+gain stage is weakest (ff and hot), adds 1.9 uA at the fold node through a gate slowed to
+about 15 us. Its latch and feeds run from local copies of the bias lines.
+
+csa_core (the gain stage and the feedback) is drawn by layout/csa_core.tcl in Magic, 39.7 x
+59.7 um, with M1, M0 and M3 in common centroid with their replica copies and MF among its
+twenty diode units.
+
+![csa_core layout](doc/csa_core_layout.png)
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the core is not drawn
-yet), from the sign-off run of the first cut, `signoff run signoff/tahpixelcharge.toml` at
-the commit that last changed this table. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C,
-passives high) and fast (ff, 1.9 V, 70 C, passives low).
+The extracted figures come from the pixel with csa_core drawn and extracted (capacitance
+only) and the other blocks as schematics. The schematic figures come from the same
+configuration with `--schematic`, which has no wire loads inside the core. Each figure is
+from `signoff sim signoff/tahpixelcharge.toml BENCH --corner CORNER [--schematic]` at the
+commit that last changed this table. The loop and replica benches open the loop between
+the core's leaves, so they run on the schematic leaves with the extraction's wire totals.
+Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V,
+70 C, passives low).
 
-| figure | limit | tt | slow | fast |
-|---|---|---|---|---|
-| peak output for 5618 e (mV) | at least 120 at tt, 102 at every corner | 126.4 | 105.0 | 154.9 |
-| gain (uV/e) | | 22.50 | 18.69 | 27.57 |
-| return of a 5618 e hit within 5% (us) | at most 5 at tt | 1.64 | 1.98 | 1.57 |
-| gain spread against tt, control acting (%) | within 15 | 0 | -16.9 (open) | +22.5 (open) |
-| spread just on the idle side of the switch (%) | within 15 | -0.0 | -16.9 (open) | +16.5 (open) |
-| spread just on the active side of the switch (%) | within 15 | -0.1 | -16.7 (open) | +23.0 (open) |
-| spread with nominal passives (%) | within 15 (own row) | 0 | +3.9 | -2.0 |
-| INL, 1000 to 20000 e (% of full scale) | at most 2 | 0.41 | 0.52 | 0.30 |
-| ENC estimate, 100 fF detector (e rms) | at most 200 (stretch 130) | 92.6 | 86.9 | 102.0 |
-| baseline sigma, 30 mismatch samples (mV) | at most 15 | 4.66 | | |
-| supply current, control idle (uA) | at most 40 | 30.3 | | |
-| residual 5 us after 20000 e (%) | stretch, at most 5 | 12.7 | 27.3 | 6.2 |
-| loop phase margin (degrees) | at least 60 | 71.7 | 69.9 | 71.6 |
-| peaking of the feedback replica's loop (dB) | at most 1 (own row) | 0 | 0 | 0 |
-| start-up to within 5 mV (us) | at most 200 | 12.1 | 41.1 | 60.7 |
-| MF discharge beyond the leakage (nA) | 0.2 to 2 (own row, also over 30 samples) | 0.55 | 0.47 | 0.62 |
-| control turn-on and turn-off (C) | inside 0 to 70 at fast (own row) | idle | idle | 53 and 39 |
-| model against transistors (%) | at most 5 | not built | | |
+| figure | limit | tt extracted | slow extracted | fast extracted | tt schematic | slow schematic | fast schematic |
+|---|---|---|---|---|---|---|---|
+| peak output for 5618 e (mV) | at least 120 at tt (extracted), 102 at every corner | 122.9 | 106.7 | 139.6 | 132.0 | 113.1 | 151.5 |
+| gain (uV/e) | | 21.87 | 19.00 | 24.85 | 23.49 | 20.12 | 26.96 |
+| return of a 5618 e hit within 5% (us) | at most 5 at tt | 1.06 | 1.18 | 1.00 | 1.05 | 1.16 | 0.99 |
+| gain spread against tt, control acting (%) | within 15 | 0 | -13.1 | +13.6 | 0 | -14.3 | +14.8 |
+| spread just on the idle side of the switch (%) | within 15 | -1.0 | -13.1 | +8.6 | | -14.3 | +9.7 |
+| spread just on the active side of the switch (%) | within 15 | +0.8 | -11.7 | +13.8 | | -12.7 | +15.0 |
+| spread with nominal passives (%) | within 15 (own row) | 0 | +5.3 | -5.6 | 0 | +5.2 | -5.8 |
+| INL, 1000 to 20000 e (% of full scale) | at most 2 | 1.27 | 1.20 | 1.15 | 1.26 | 1.21 | 1.07 |
+| ENC estimate, 100 fF detector (e rms) | at most 200 (stretch 130) | 65.4 | 64.6 | 71.0 | 63.4 | 62.8 | 68.9 |
+| baseline sigma, 30 mismatch samples (mV) | at most 15 | 3.18 | | | 3.62 | | |
+| supply current, control idle (uA) | at most 40 | 36.9 | | | 36.9 | | |
+| residual 5 us after 20000 e (%) | stretch, at most 5 | 0.005 | 0.006 | 0.006 | 0.005 | 0.008 | 0.006 |
+| loop phase margin (degrees) | at least 60 | 68.4 | 62.0 | 70.7 | | | |
+| peaking of the feedback replica's loop (dB) | at most 1 (own row) | 0 | 0 | 0 | | | |
+| start-up to within 5 mV (us) | at most 200 | 46.2 | 50.6 | 61.5 | 45.6 | 49.9 | 61.3 |
+| MF discharge beyond the leakage (nA) | 0.72 to 1.34 (own row), 0.2 to 2 over 30 samples | 1.03 (0.80 to 1.49) | 0.96 | 1.11 | 1.03 (0.79 to 1.39) | 0.96 | 1.11 |
+| pseudo-hit of a control switch, 0 and 70 C (e) | at most 100 (own row) | 5.1, 3.6 | 5.4, 3.2 | 5.1, 18.9 | | | |
+| control turn-on and turn-off (C) | inside 0 to 70 at fast (own row) | idle | idle | 52 and 39 | | | |
+| model against transistors (%) | at most 5 | not built | | | | | |
 
 The ENC is an estimate: output noise from .noise, 1 kHz to 1 GHz, over the gain of a hit
-in the same run. The gain spread rows are open because the feedback capacitor alone moves
-by +24.6% and -20.9% at the kit's capacitor corners (runs/attempts/gain_spread.rst).
-Every open item is listed with its reason in signoff/pending.
+in the same run. On the schematic M1 gives 16% of the output noise power at tt and the fold
+sink path 43%. The crossings of the specification's ranges are recorded in
+doc/crossings.rst, the gain spread attempts in runs/attempts/gain_spread.rst, and every open
+item with its reason in signoff/pending. csa_core alone passes DRC, LVS and extraction in
+signoff/csa_core.toml, with 4.35 fF of wiring on in, 5.54 fF on out and 0.148 fF from in to
+out.
 
 ## Set-up and main job
 
 The project needs the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), ngspice, xschem,
-Python 3 with pip, and `signoff`, the project's sign-off command, installed on the machine.
+Magic, KLayout, Python 3 with pip, and `signoff`, the project's sign-off command, installed on the machine.
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. On a fresh machine these
 two commands install the Python packages, build the netlists from the xschem schematics and
-run:
+the core's layout from its Magic script, and run:
 
 | command | what it does |
 |---|---|
@@ -71,7 +87,7 @@ run:
 
 `make signoff` runs `signoff run` whole on each configuration in signoff/, which is what
 CI does after `make test` (.ci/run). `make sim BENCH=noise CORNER=slow` runs one bench at
-one corner.
+one corner. `make layout-png` redraws the layout picture from the GDS.
 
 ## Layout of the project
 
@@ -83,5 +99,7 @@ one corner.
 | tahpixelcharge/ | the measurement code the benches call, and the spread command |
 | tests/ | pytest tests of the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the design review and the design notes |
+| layout/ | the Magic script that draws csa_core, and the KLayout script that draws its picture |
+| doc/ | the design review, the design notes and the crossings record |
 | runs/attempts/ | records of attempts at rows still missed |
+| runs/crossings/ | the configurations and the script of the crossings runs |
