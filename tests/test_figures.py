@@ -62,20 +62,6 @@ def test_noise_refuses_a_state_that_differs_from_power_up(tmp_path, powerup, ope
         figures.noise_figures(str(write_hit(tmp_path)))
 
 
-def test_states_file_missing_a_name_fails(tmp_path):
-    write_states(tmp_path, 0.0, 0.0)
-    (tmp_path / "noise_states.txt").write_text("powerup_control_v = 0\n")
-    with pytest.raises(measure.MeasurementError, match="lacks"):
-        figures.noise_figures(str(write_hit(tmp_path)))
-
-
-def test_states_file_with_an_empty_value_fails(tmp_path):
-    write_states(tmp_path, 0.0, 0.0)
-    (tmp_path / "noise_states.txt").write_text("powerup_control_v = \noperating_control_v = 0\n")
-    with pytest.raises(measure.MeasurementError, match="unreadable"):
-        figures.noise_figures(str(write_hit(tmp_path)))
-
-
 def test_shares_of_input_device_and_sink_path(tmp_path):
     write_states(tmp_path, 0.0, 0.0, noise=2e-3)
     values = figures.noise_figures(str(write_hit(tmp_path)))
@@ -106,12 +92,6 @@ def test_missing_device_listing_fails(tmp_path):
         figures.noise_figures(str(write_hit(tmp_path)))
 
 
-def test_listing_without_a_total_fails(tmp_path):
-    write_states(tmp_path, 0.0, 0.0)
-    (tmp_path / "noise_devices.txt").write_text("onoise_total.m.x.msky130_fd_pr__pfet_01v8 = 1e-3\n")
-    with pytest.raises(measure.MeasurementError, match="lacks"):
-        figures.noise_figures(str(write_hit(tmp_path)))
-
 
 def test_renumbered_devices_print_no_share(tmp_path, capsys):
     write_states(tmp_path, 0.0, 0.0)
@@ -119,6 +99,18 @@ def test_renumbered_devices_print_no_share(tmp_path, capsys):
     values = figures.noise_figures(str(write_hit(tmp_path)))
     assert "input_share_pct" not in values and "sink_share_pct" not in values
     assert "not printed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("noise_states.txt", "powerup_control_v = 0\n", "lacks"),
+    ("noise_states.txt", "powerup_control_v = \noperating_control_v = 0\n", "unreadable"),
+    ("noise_devices.txt", "onoise_total.m.x.msky130_fd_pr__pfet_01v8 = 1e-3\n", "lacks"),
+])
+def test_noise_input_missing_a_value_fails(tmp_path, name, text, message):
+    write_states(tmp_path, 0.0, 0.0)
+    (tmp_path / name).write_text(text)
+    with pytest.raises(measure.MeasurementError, match=message):
+        figures.noise_figures(str(write_hit(tmp_path)))
 
 
 # HIT
