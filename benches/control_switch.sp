@@ -15,12 +15,11 @@ xbench vdd in out sensed_pixel
 + v(xbench.xpixel.xcontrol.z)={vdd*(1-active)}
 
 * INJECTION
-* The hit comes once the switch and the ramp of ctl have settled. It is the hit bench's
-* 3.7 uA for 30 ns, and the gain uses the measured charge.
+* The nominal hit comes once the switch and the ramp of ctl have settled.
 .param hit = 300u
 xinjector vinj probe drive hold injector
 vprobe probe in 0
-ipulse drive 0 pulse(0 3.7u {hit} 1n 1n 29n 1)
+ipulse drive 0 pulse(0 {nominal_drive} {hit} 1n 1n 29n 1)
 vhold hold 0 pulse(0 {vdd} {hit-10n} 1n 1n 42n 1)
 
 .option method=gear

@@ -10,6 +10,11 @@ vbias bias 0 5
 .ends sensor
 
 * INJECTION
+* The injector delivers about 79% of its 1:100 share, so 3.7 uA for 30 ns is near 5618 e
+* measured at tt. Every bench's nominal hit uses this drive, and the figures use the
+* measured charge.
+.param nominal_drive = 3.7u
+
 * The hold switch pulls the mirror gate to the supply between hits, so the mirror is off
 * within nanoseconds and stores no charge on its gate. Only the output device carries
 * junction areas, because its drain is the one on in.

@@ -8,11 +8,9 @@ vinj vinj 0 {vdd}
 xbench vdd in out sensed_pixel
 
 * INJECTION
-* The injector delivers about 79% of its 1:100 share, so 3.7 uA for 30 ns is near 5618 e
-* measured at tt. The figures use the measured charge.
 xinjector vinj probe drive hold injector
 vprobe probe in 0
-ipulse drive 0 pulse(0 3.7u 2u 1n 1n 29n 1)
+ipulse drive 0 pulse(0 {nominal_drive} 2u 1n 1n 29n 1)
 vhold hold 0 pulse(0 {vdd} 1.99u 1n 1n 42n 1)
 
 .option method=gear

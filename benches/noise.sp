@@ -13,7 +13,7 @@ xbench vdd in out sensed_pixel
 * INJECTION
 xinjector vinj probe drive hold injector
 vprobe probe in 0
-ipulse drive 0 pulse(0 3.7u 2u 1n 1n 29n 1)
+ipulse drive 0 pulse(0 {nominal_drive} 2u 1n 1n 29n 1)
 vhold hold 0 pulse(0 {vdd} 1.99u 1n 1n 42n 1)
 
 * CONTROL STATE

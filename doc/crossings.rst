@@ -45,18 +45,19 @@ on the extracted core. Each run is outside CI.
      - 70
      - high
 
-The configuration runs/crossings/crossings.toml holds these cases and every bench of the
-main configuration, plus the block benches. `runs/crossings/run.sh CONFIG FOLDER` runs the
-shortest bench of each block (gain, buffer, control) and the hit, linearity, noise and reset
-benches at each crossing, three crossings at a time. The spread bench was run alone at the
-passive crossings and at ff, 70 C, 1.7 V.
+The configuration runs/crossings/crossings.toml includes the main configuration, so it
+holds every bench there and the drawn core, and adds these cases and the block benches.
+`runs/crossings/run.sh [--schematic] FOLDER [BENCHES]` runs the shortest bench of each block
+(gain, buffer, control) and the hit, linearity, noise, reset and loop benches at each
+crossing, three crossings at a time, on the extracted core or with `--schematic` on the
+schematic. The spread bench was run alone at the passive crossings and at ff, 70 C, 1.7 V.
 
 Schematic
 ---------
 
-Run: `runs/crossings/run.sh runs/crossings/crossings.toml build/crossings_schematic` at
-the commit that first added this record, with the linearity bench run again after its
-second top drive was added. Figures are from the schematic with the estimated wire loads,
+Run: the same script at the commit that first added this record, with a configuration that
+then listed the leaves in place of the drawn core, and the linearity bench run again after
+its second top drive was added. Figures are from the schematic with the estimated wire loads,
 on the design after the repairs of the first cut's review and before the loop repair (a
 200 um buffer follower on six P units, a full replica and a 4.3 uA control step).
 
@@ -181,10 +182,10 @@ Misses on the schematic
 Extracted core
 --------------
 
-Run: `runs/crossings/run.sh runs/crossings/crossings_extracted.toml build/crossings_extracted
-"hit linearity noise reset loop"` at the commit that last changed this section, and the
-spread bench alone at three crossings in copies of that configuration. The configuration
-lists csa_core with its layout, as the main one does. The block benches of the buffer and
+Run: `runs/crossings/run.sh build/crossings_extracted "hit linearity noise reset loop"` at
+the commit that last changed this section (with a configuration that then repeated the
+main one's benches, as the include now does), and the spread bench alone at three crossings
+in copies of that configuration. The block benches of the buffer and
 the control hold no part of the core, so their schematic figures above stand, and the gain
 stage's block bench has no extracted form because the drawn unit is the whole core. The
 loop bench runs on the core's leaves with the extraction's wire totals. This is the design
@@ -296,7 +297,7 @@ to six P units and the ctl feed got its own bias.
   function_corners. On the schematic with six P units it read 102.65 mV (`signoff sim` of
   the hit bench at the corner ff_hot_low_supply_high_passives of
   runs/crossings/crossings.toml). After the loop repair it reads 93.3 mV on the extracted
-  core (the same bench and corner in crossings_extracted.toml), which is listed.
+  core (the same bench and corner, without `--schematic`), which is listed.
 * At ff, 70 C, 1.8 V with low passives the operating point found the control idle where
   power-up leaves it active, and the noise bench refused the case. The noise bench now
   steers its operating point to the power-up state with node sets, and reads 71.1 e there

@@ -49,12 +49,12 @@ def linearity_figures(path, starts=LINEARITY_STARTS):
         charges.append(measure.hit_charge(time, probe, start, HIT_WIDTH))
         peaks.append(measure.falling_pulse(time, out, start, start + 2e-6)[1])
     inl = measure.inl_percent(charges, peaks)
-    low, high = measure.LINEAR_RANGE_E
+    low, high = measure.bracketing_hits(charges)
     return {
         "inl_pct": inl,
-        "charge_low_e": max(charge for charge in charges if charge <= low),
-        "charge_high_e": min(charge for charge in charges if charge >= high),
-        "peak_high_mv": 1e3 * peaks[charges.index(min(charge for charge in charges if charge >= high))],
+        "charge_low_e": low,
+        "charge_high_e": high,
+        "peak_high_mv": 1e3 * peaks[charges.index(high)],
     }
 
 

@@ -103,22 +103,27 @@ def settling_time(time, voltage, final, tolerance):
 LINEAR_RANGE_E = (1000.0, 20000.0)
 
 
+def bracketing_hits(charges, span=LINEAR_RANGE_E):
+    """The nearest hit at or beyond each end of `span`, which must both be there."""
+    charges = numpy.asarray(charges, dtype=float)
+    if charges.min() > span[0]:
+        raise MeasurementError("the smallest hit is %.0f e, above the %.0f e end of the range" % (charges.min(), span[0]))
+    if charges.max() < span[1]:
+        raise MeasurementError("the largest hit is %.0f e, below the %.0f e end of the range" % (charges.max(), span[1]))
+    return charges[charges <= span[0]].max(), charges[charges >= span[1]].min()
+
+
 def inl_percent(charges, peaks, span=LINEAR_RANGE_E):
     """Worst residual from the least-squares line through (charge, peak), of the largest hit's peak.
 
     The line is fitted to the hits inside `span` and the nearest hit beyond each end, so a
-    hit far beyond the range does not count. Both ends must be bracketed.
+    hit far beyond the range does not count.
     """
     charges = numpy.asarray(charges, dtype=float)
     peaks = numpy.asarray(peaks, dtype=float)
     if charges.size < 3 or charges.size != peaks.size:
         raise MeasurementError("linearity needs at least three (charge, peak) pairs")
-    if charges.min() > span[0]:
-        raise MeasurementError("the smallest hit is %.0f e, above the %.0f e end of the range" % (charges.min(), span[0]))
-    if charges.max() < span[1]:
-        raise MeasurementError("the largest hit is %.0f e, below the %.0f e end of the range" % (charges.max(), span[1]))
-    low = charges[charges <= span[0]].max()
-    high = charges[charges >= span[1]].min()
+    low, high = bracketing_hits(charges, span)
     used = (charges >= low) & (charges <= high)
     if numpy.count_nonzero(used) < 3:
         raise MeasurementError("fewer than three hits cover %.0f to %.0f e" % span)

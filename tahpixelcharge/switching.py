@@ -4,14 +4,13 @@ import sys
 import numpy
 
 from tahpixelcharge import measure
+from tahpixelcharge.figures import CONTROL_ACTIVE_V, HIT_WIDTH
 
 HIT_START = 300e-6
-HIT_WIDTH = 30e-9
 WINDOW = 200e-9
 QUIET_BEFORE_HIT = 20e-9
 SETTLE_SPAN = 10e-6
 SETTLE_LIMIT = 10e-3
-CONTROL_ACTIVE_V = 0.3
 STARTS = ("idle", "active")
 
 

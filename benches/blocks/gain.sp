@@ -1,4 +1,5 @@
 gain: open-loop gain of csa_gain at its operating point
+.include build/netlist/csa_gain.spice
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 xbias vdd 0 ibias vbn vcasn vbp csa_bias

@@ -1,10 +1,14 @@
 #!/bin/bash
-# Usage: runs/crossings/run.sh CONFIG OUTPUT_FOLDER [BENCHES]
+# Usage: runs/crossings/run.sh [--schematic] OUTPUT_FOLDER [BENCHES]
 set -u
-config=$1
-output=$2
+mode=()
+if [ "${1:-}" = "--schematic" ]; then
+    mode=(--schematic)
+    shift
+fi
+output=$1
 crossings="ss_cold_high_supply ss_hot_low_supply ff_cold_low_supply ff_hot_low_supply ss_low_passives ff_high_passives"
-benches=${3:-"gain_block buffer_block control_block hit linearity noise reset"}
+benches=${2:-"gain_block buffer_block control_block hit linearity noise reset loop"}
 mkdir -p "$output"
 
 # ONE CROSSING
@@ -12,9 +16,9 @@ mkdir -p "$output"
 run_crossing() {
     local crossing=$1
     local copy=$output/$crossing.toml
-    sed "1s/^name = \"\(.*\)\"/name = \"\1_$crossing\"/" "$config" > "$copy"
+    sed "1s/^name = \"\(.*\)\"/name = \"\1_$crossing\"/" runs/crossings/crossings.toml > "$copy"
     for bench in $benches; do
-        timeout 1800 signoff sim "$copy" "$bench" --corner "$crossing" > "$output/$crossing.$bench.log" 2>&1
+        timeout 1800 signoff sim "$copy" "$bench" --corner "$crossing" "${mode[@]}" > "$output/$crossing.$bench.log" 2>&1
         echo "exit $?" >> "$output/$crossing.$bench.log"
     done
 }
