@@ -185,11 +185,47 @@ Extracted core
 Run: `runs/crossings/run.sh build/crossings_extracted "hit linearity noise reset loop"` at
 the commit that last changed this section (with a configuration that then repeated the
 main one's benches, as the include now does), and the spread bench alone at three crossings
-in copies of that configuration. The block benches of the buffer and
-the control hold no part of the core, so their schematic figures above stand, and the gain
-stage's block bench has no extracted form because the drawn unit is the whole core. The
-loop bench runs on the core's leaves with the extraction's wire totals. This is the design
-after the loop repair.
+in copies of that configuration. The loop bench runs on the core's leaves with the
+extraction's wire totals. This is the design after the loop repair. The buffer and control
+block benches hold no part of the core and were run again on this design
+(`runs/crossings/run.sh build/crossings_blocks "buffer_block control_block"`). The gain
+stage's block bench has no extracted form, because the drawn unit is the whole core, and
+its leaf did not change after the schematic run above.
+
+.. list-table:: Buffer and control blocks after the loop repair (schematic)
+   :header-rows: 1
+
+   * - crossing
+     - buffer gain
+     - buffer source VSD (V)
+     - control acts (block bench)
+   * - ss_cold_high_supply
+     - 0.837
+     - 0.118
+     - never
+   * - ss_hot_low_supply
+     - 0.841
+     - 0.138
+     - never
+   * - ff_cold_low_supply
+     - 0.802
+     - 0.130
+     - at 70 C, 1.8 and 1.9 V
+   * - ff_hot_low_supply
+     - 0.828
+     - 0.174
+     - at 70 C, 1.8 and 1.9 V
+   * - ss_low_passives
+     - 0.798
+     - 0.106
+     - never
+   * - ff_high_passives
+     - 0.841
+     - 0.202
+     - at 70 C, 1.8 and 1.9 V
+
+The buffer's current source sits closest to saturation at ss with low passives (0.106 V),
+which is the case RS2 of the design review describes.
 
 .. list-table:: Pixel on the extracted core
    :header-rows: 1
