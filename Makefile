@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/tahpixelcharge.toml
 CORNER ?= tt
 
-.PHONY: all setup netlist layout layout-png hit test sim signoff clean
+.PHONY: all setup netlist layout layout-png hit test sim signoff enc-sweep linearity-record plots clean
 
 all: netlist layout
 
@@ -62,6 +62,18 @@ sim: setup netlist layout
 # SIGN-OFF
 signoff: setup netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# RECORDS TOO LONG FOR CI
+# Their tables in doc/records are committed, failures too.
+enc-sweep: setup netlist layout
+	$(PYTHON) -m tahpixelcharge.records enc-sweep
+
+linearity-record: setup netlist layout
+	$(PYTHON) -m tahpixelcharge.records linearity-record
+
+# DATASHEET PLOTS
+plots: setup netlist layout layout-png
+	$(PYTHON) -m tahpixelcharge.plots
 
 clean:
 	rm -rf build spec

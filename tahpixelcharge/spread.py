@@ -5,23 +5,13 @@ import sys
 
 import numpy
 
-from tahpixelcharge import figures, measure
+from tahpixelcharge import figures, measure, simulate
+from tahpixelcharge.simulate import SimulationError
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
-SPICE_INIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '%s' )
-""" % ROOT
 SWEEP_LOW_C = 0.0
 SWEEP_HIGH_C = 70.0
 SIDE_STEP_C = 1.0
-
-
-class SpreadError(Exception):
-    pass
 
 
 # HEADERS
@@ -44,82 +34,23 @@ def kit_header(process, temperature, supply):
 
 def at_temperature(header, temperature):
     if not re.search(r"^\.temp ", header, re.M):
-        raise SpreadError("the corner header sets no temperature")
+        raise SimulationError("the corner header sets no temperature")
     return re.sub(r"^\.temp .*$", ".temp %g" % temperature, header, flags=re.M)
-
-
-# RUNS
-def run_deck(name, text):
-    folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICE_INIT)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=900)
-    text_log = open(os.path.join(folder, "run.log")).read()
-    if result.returncode != 0 or re.search(r"^Error", text_log, re.M):
-        raise SpreadError("ngspice failed in %s, see %s/run.log" % (name, folder))
-    return folder
-
-
-def deck_body(path, netlist=None):
-    """A bench without its title line, and without its include of any level the netlist holds.
-
-    Where the core is drawn, the netlist holds its extraction, which must replace the deck's
-    own hand-written csa_core.
-    """
-    lines = open(os.path.join(ROOT, path)).read().splitlines()[1:]
-    if netlist is not None:
-        cells = set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
-        lines = [line for line in lines
-                 if not any(re.match(r"^\.include\s+spice/%s\.spice\s*$" % re.escape(cell), line)
-                            for cell in cells)]
-    return "\n".join(lines) + "\n"
-
-
-def hit(name, header, netlist, extra=""):
-    text = "%s\n%s.include %s\n%s%s" % (name, header, netlist, extra, deck_body("benches/hit.sp", netlist))
-    folder = run_deck(name, text)
-    return figures.hit_figures(os.path.join(folder, "hit.txt"))
 
 
 def temperature_sweep(header, netlist, supply, step=1.0):
     """Latch level at the end of a run started idle and of one started active, at each temperature."""
-    body = deck_body("benches/spread_sweep.sp", netlist).replace(
+    body = simulate.deck_body("benches/spread_sweep.sp", netlist).replace(
         ".control\n", ".control\nset supply = %g\nset step = %g\n" % (supply, step), 1)
-    folder = run_deck("sweep", "sweep\n%s.include %s\n%s" % (header, netlist, body))
+    folder = simulate.run_deck("sweep", "sweep\n%s.include %s\n%s" % (header, netlist, body))
     try:
         table = numpy.loadtxt(os.path.join(folder, "sweep.txt"), ndmin=2)
     except (OSError, ValueError) as error:
-        raise SpreadError("unreadable sweep: %s" % error) from error
+        raise SimulationError("unreadable sweep: %s" % error) from error
     expected = numpy.arange(SWEEP_LOW_C, SWEEP_HIGH_C + step / 2, step)
     if table.shape != (expected.size, 3) or not numpy.allclose(table[:, 0], expected):
-        raise SpreadError("the sweep did not cover %g to %g C" % (SWEEP_LOW_C, SWEEP_HIGH_C))
+        raise SimulationError("the sweep did not cover %g to %g C" % (SWEEP_LOW_C, SWEEP_HIGH_C))
     return table[:, 0], table[:, 1], table[:, 2]
-
-
-# CONTROL STATES
-# Node sets that start the operating point in one state of the hysteretic control. The
-# state is then asserted from ctl at the end of the hit.
-# The levels are shares of the supply.
-FORCE = {
-    "active": {"xbench.xpixel.xcontrol.x": 0.0, "xbench.xpixel.xcontrol.y": 1.0,
-               "xbench.xpixel.xcontrol.z": 0.0},
-    "idle": {"xbench.xpixel.xcontrol.x": 1.0, "xbench.xpixel.xcontrol.y": 0.0,
-             "xbench.xpixel.xcontrol.z": 1.0},
-}
-
-
-def nodeset(state, supply):
-    return ".nodeset " + " ".join("v(%s)=%.4g" % (node, share * supply)
-                                  for node, share in FORCE[state].items()) + "\n"
-
-
-def is_active(control_volts):
-    return control_volts > figures.CONTROL_ACTIVE_V
 
 
 def switching_points(temperatures, from_idle, from_active, supply):
@@ -143,16 +74,16 @@ def switching_points(temperatures, from_idle, from_active, supply):
 
 
 def forced_hit(name, header, netlist, temperature, state, supply):
-    result = hit(name, at_temperature(header, temperature), netlist, nodeset(state, supply))
-    if is_active(result["control_end_v"]) != (state == "active"):
-        raise SpreadError("%s: forced %s, but the control ended at %.3f V" % (name, state, result["control_end_v"]))
+    result = simulate.hit(name, at_temperature(header, temperature), netlist, simulate.nodeset(state, supply))
+    if simulate.is_active(result["control_end_v"]) != (state == "active"):
+        raise SimulationError("%s: forced %s, but the control ended at %.3f V" % (name, state, result["control_end_v"]))
     return result["gain_uv_per_e"]
 
 
 def spread_figures(header, netlist, temperature, supply):
-    reference = hit("reference", kit_header("tt", 27.0, 1.8), netlist)
-    if is_active(reference["control_end_v"]):
-        raise SpreadError("the control is active in the typical reference hit")
+    reference = simulate.hit("reference", kit_header("tt", 27.0, 1.8), netlist)
+    if simulate.is_active(reference["control_end_v"]):
+        raise SimulationError("the control is active in the typical reference hit")
     nominal = mos_header(header)
 
     temperatures, from_idle, from_active = temperature_sweep(header, netlist, supply)
@@ -167,7 +98,7 @@ def spread_figures(header, netlist, temperature, supply):
     }
     try:
         gain = forced_hit("corner", header, netlist, temperature, corner_state, supply)
-    except SpreadError:
+    except SimulationError:
         # Close to a switching point the sweep can miss a slow flip of the latch, so the
         # corner takes the other state if the first does not hold.
         corner_state = "idle" if corner_state == "active" else "active"
@@ -210,7 +141,7 @@ def mos_header(header):
     replaced = re.sub(r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice",
                       lambda match: "rescap/res_typical__cap_typical%s.spice" % (match.group(1) or ""), replaced)
     if replaced.count("parameters_res_nom") != 1 or replaced.count("res_typical__cap_typical") != 2:
-        raise SpreadError("the corner header does not hold the kit's resistor and capacitor sections")
+        raise SimulationError("the corner header does not hold the kit's resistor and capacitor sections")
     return replaced
 
 
@@ -222,7 +153,7 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"])
         supply = float(os.environ["SIGNOFF_VDD"])
         values = spread_figures(header, netlist, temperature, supply)
-    except (KeyError, OSError, SpreadError, measure.MeasurementError, subprocess.TimeoutExpired) as error:
+    except (KeyError, OSError, SimulationError, measure.MeasurementError, subprocess.TimeoutExpired) as error:
         sys.exit("spread failed: %s" % error)
     for name, value in values.items():
         print("%s = %.6g" % (name, value))

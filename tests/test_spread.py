@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from tahpixelcharge import spread
+from tahpixelcharge import simulate, spread
 
 SUPPLY = 1.9
 TEMPERATURES = numpy.arange(0.0, 71.0, 1.0)
@@ -59,7 +59,7 @@ def test_nominal_header_replaces_both_passive_sections():
 
 
 def test_nominal_header_refuses_a_header_without_passives():
-    with pytest.raises(spread.SpreadError):
+    with pytest.raises(simulate.SimulationError):
         spread.mos_header(".include /kit/continuous/parameters_fet_ss.spice\n.temp 0\n")
 
 
@@ -75,7 +75,7 @@ def test_a_drawn_core_replaces_the_hand_written_one(tmp_path):
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(".subckt csa_core vdd vss in out fold vcasn vbp ctl\n.ends\n"
                        ".SUBCKT csa_buffer vdd vss in out vbp\n.ends\n")
-    body = spread.deck_body("benches/hit.sp", str(netlist))
+    body = simulate.deck_body("benches/hit.sp", str(netlist))
     assert ".include spice/csa_core.spice" not in body
     assert ".include spice/csa_pixel.spice" in body
     assert ".include benches/fixture.sp" in body
@@ -84,6 +84,6 @@ def test_a_drawn_core_replaces_the_hand_written_one(tmp_path):
 def test_a_schematic_netlist_keeps_the_hand_written_core(tmp_path):
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(".subckt csa_gain vdd vss in out fold vcasn vbp vsink\n.ends\n")
-    body = spread.deck_body("benches/hit.sp", str(netlist))
+    body = simulate.deck_body("benches/hit.sp", str(netlist))
     assert ".include spice/csa_core.spice" in body
     assert not body.startswith("hit:")

@@ -1,0 +1,215 @@
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy
+from scipy import optimize
+
+from tahpixelcharge import figures, measure, model, simulate
+
+SATURATION_ACROSS = 0.3
+BUFFER_SPAN = (-0.8, 0.02)
+
+
+# READING
+def read_ac(path):
+    frequency, columns = measure.read_wrdata(path, 6)
+    gain, admittance, buffer = (columns[k] + 1j * columns[k + 1] for k in (0, 2, 4))
+    return frequency, gain, admittance, buffer
+
+
+# OPEN LOOP
+def fit_open_loop(frequency, gain, feedback_share, lowest_loop=0.1):
+    """A0, p1 and p2 of the two-pole gain: A0 at the lowest frequency, the poles fitted to the measured A.
+
+    An error in A moves the closed loop by that error over |1 + T|, T = A Cf/(Cin + Cf) the
+    loop gain, so each point of the fit in log magnitude and phase is weighed by 1/|1 + T|.
+    The fit stops where T falls below `lowest_loop`.
+    """
+    a0 = float(numpy.abs(gain[0]))
+    loop = gain * feedback_share
+    used = numpy.abs(loop) >= lowest_loop
+    if numpy.count_nonzero(used) < 6 or numpy.abs(loop[0]) <= 1.0:
+        raise measure.MeasurementError("the loop gain does not exceed 1, or has fewer than six points above %g"
+                                       % lowest_loop)
+    f, measured, weight = frequency[used], numpy.log(gain[used]), 1.0 / numpy.abs(1.0 + loop[used])
+    crossover = f[numpy.argmin(numpy.abs(numpy.abs(loop[used]) - 1.0))]
+    start = numpy.log([crossover / (feedback_share * a0), 3 * crossover])
+
+    def error(logs):
+        p1, p2 = numpy.exp(logs)
+        s = 1j * f
+        difference = weight * (numpy.log(a0 / ((1 + s / p1) * (1 + s / p2))) - measured)
+        return numpy.concatenate([difference.real, difference.imag])
+
+    result = optimize.least_squares(error, start)
+    if not result.success:
+        raise measure.MeasurementError("the open-loop fit failed: %s" % result.message)
+    first, second = sorted(numpy.exp(result.x))
+    return a0, float(first), float(second)
+
+
+# INPUT AND FEEDBACK
+def fit_input(frequency, gain, admittance):
+    """Cin, Cf and gf from Y = s Cin + (1 + A)(s Cf + gf), Y the input's admittance and A its gain to the core.
+
+    Every point weighs alike, whatever the size of Y.
+    """
+    s = 2j * math.pi * frequency
+    columns = numpy.column_stack([s, (1 + gain) * s, 1 + gain]) / numpy.abs(admittance)[:, None]
+    target = admittance / numpy.abs(admittance)
+    matrix = numpy.vstack([columns.real, columns.imag])
+    solution = numpy.linalg.lstsq(matrix, numpy.concatenate([target.real, target.imag]), rcond=None)[0]
+    fitted = numpy.column_stack([s, (1 + gain) * s, 1 + gain]) @ solution
+    return solution, float(numpy.max(numpy.abs(fitted - admittance) / numpy.abs(admittance)))
+
+
+def feedback_curve(time, current, across, input_voltage, input_capacitance, feedback_capacitance):
+    """MF's current against v(in) - v(csa_out) from a slow ramp of the test current.
+
+    The ramp also charges Cin and Cf, whose currents are taken off.
+    """
+    charging = (input_capacitance * numpy.gradient(input_voltage, time)
+                + feedback_capacitance * numpy.gradient(across, time))
+    return current - charging, across
+
+
+def saturation_current(current, across, rise=SATURATION_ACROSS):
+    """MF's current where v(in) - v(csa_out) first has risen by `rise` from rest."""
+    risen = across - across[0]
+    beyond = numpy.nonzero(risen >= rise)[0]
+    if beyond.size == 0 or beyond[0] == 0:
+        raise measure.MeasurementError("MF's curve does not rise by %g V within the ramp" % rise)
+    k = beyond[0]
+    return float(numpy.interp(rise, risen[k - 1:k + 1], current[k - 1:k + 1]))
+
+
+# BUFFER
+def buffer_curve(source, output, rest, span=BUFFER_SPAN):
+    """The buffer's output against its input, both from rest, over `span` around rest."""
+    inside = (source >= rest + span[0]) & (source <= rest + span[1])
+    if source[0] > rest + span[0] or source[-1] < rest + span[1] or numpy.count_nonzero(inside) < 10:
+        raise measure.MeasurementError("the buffer sweep does not cover %g to %g V around rest" % span)
+    return source[inside] - rest, output[inside] - numpy.interp(rest, source, output)
+
+
+def buffer_pole(frequency, response):
+    """Frequency where the buffer's gain is 3 dB below its low-frequency gain."""
+    magnitude = numpy.abs(response)
+    below = numpy.nonzero(magnitude < magnitude[0] / math.sqrt(2.0))[0]
+    if below.size == 0 or below[0] == 0:
+        raise measure.MeasurementError("the buffer does not fall 3 dB within the sweep")
+    k = below[0]
+    level = numpy.log(magnitude[0] / math.sqrt(2.0))
+    share = (numpy.log(magnitude[k - 1]) - level) / (numpy.log(magnitude[k - 1]) - numpy.log(magnitude[k]))
+    return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share)
+
+
+# BLOCK RUNS
+def read_state(path, names):
+    return figures.read_named(path, names)
+
+
+def run_blocks(header, netlist, state, supply):
+    """The block runs at the corner of `header`, with the control forced to `state`."""
+    forced = simulate.nodeset(state, supply)
+    folders = {name: simulate.run_bench(name, "benches/model_%s.sp" % name, header, netlist, forced)
+               for name in ("buffer", "blocks")}
+    for name, folder in folders.items():
+        control = read_state(os.path.join(folder, "%s_state.txt" % name), ["control_v"])["control_v"]
+        if simulate.is_active(control) != (state == "active"):
+            raise simulate.SimulationError("%s run: the control is not %s at the operating point" % (name, state))
+    return folders["blocks"], folders["buffer"]
+
+
+def parameters_from_runs(blocks, buffer_folder):
+    """Model parameters from the block runs' files."""
+    frequency, gain, admittance, buffer_response = read_ac(os.path.join(blocks, "blocks_ac.txt"))
+    (cin, cf, gf), _ = fit_input(frequency, gain, admittance)
+    if not (cin > 0 and cf > 0 and gf > 0):
+        raise measure.MeasurementError("the input fit gives Cin %.3g, Cf %.3g, gf %.3g" % (cin, cf, gf))
+    a0, p1, p2 = fit_open_loop(frequency, gain, cf / (cin + cf))
+
+    time, (current, across, input_voltage) = measure.read_wrdata(os.path.join(blocks, "blocks_feedback.txt"), 3)
+    saturation = saturation_current(*feedback_curve(time, current, across, input_voltage, cin, cf))
+
+    rest = read_state(os.path.join(buffer_folder, "buffer_state.txt"), ["control_v", "core_rest_v"])["core_rest_v"]
+    _, (source, output) = measure.read_wrdata(os.path.join(buffer_folder, "buffer_curve.txt"), 2)
+    curve_in, curve_out = buffer_curve(source[::-1], output[::-1], rest)
+
+    states = read_state(os.path.join(blocks, "blocks_state.txt"), ["control_v", "extra_f"])
+    noise_frequency, (spectrum,) = measure.read_wrdata(os.path.join(blocks, "blocks_noise_detector.txt"), 1)
+    extra_frequency, (spectrum_extra,) = measure.read_wrdata(os.path.join(blocks, "blocks_noise_extra.txt"), 1)
+    if not numpy.array_equal(noise_frequency, extra_frequency):
+        raise measure.MeasurementError("the two noise runs differ in frequency")
+    values = dict(open_loop_gain=a0, first_pole_hz=p1, second_pole_hz=p2, input_capacitance=cin,
+                  feedback_capacitance=cf, feedback_conductance=gf, feedback_saturation=saturation,
+                  buffer_pole_hz=buffer_pole(frequency, buffer_response), buffer_input=curve_in,
+                  buffer_output=curve_out, noise_frequency=noise_frequency,
+                  series_noise=numpy.zeros_like(noise_frequency), parallel_noise=numpy.zeros_like(noise_frequency))
+    without_noise = model.Parameters(**values)
+    series, parallel = model.noise_densities(without_noise, noise_frequency, spectrum, spectrum_extra,
+                                             states["extra_f"])
+    values.update(series_noise=series, parallel_noise=parallel)
+    return model.Parameters(**values)
+
+
+# FIGURES
+def agreement(model_peak, transistor_peak):
+    """Distance of the model's peak from the transistors', in percent of the transistors'."""
+    if not (model_peak > 0 and transistor_peak > 0):
+        raise measure.MeasurementError("agreement needs two positive peaks")
+    return 100.0 * abs(model_peak - transistor_peak) / transistor_peak
+
+
+def model_figures(header, netlist, supply):
+    transistors = simulate.hit("transistor_hit", header, netlist)
+    state = "active" if simulate.is_active(transistors["control_end_v"]) else "idle"
+    blocks, buffer_folder = run_blocks(header, netlist, state, supply)
+    parameters = parameters_from_runs(blocks, buffer_folder)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "model_parameters.json"), "w") as handle:
+        json.dump(parameters.to_dict(), handle, indent=1)
+    hit = model.hit_figures(parameters)
+    return {
+        "peak_error_pct": agreement(hit["peak_mv"], transistors["peak_mv"]),
+        "peak_difference_pct": 100.0 * (hit["peak_mv"] / transistors["peak_mv"] - 1.0),
+        "model_peak_mv": hit["peak_mv"],
+        "transistor_peak_mv": transistors["peak_mv"],
+        "transistor_charge_e": transistors["charge_e"],
+        "model_peaking_ns": hit["peaking_ns"],
+        "transistor_peaking_ns": transistors["peaking_ns"],
+        "model_return_us": hit["return_us"],
+        "transistor_return_us": transistors["return_us"],
+        "model_enc_e": model.enc_electrons(parameters),
+        "charge_loss_pct": 100.0 * model.charge_loss(parameters),
+        "open_loop_gain": parameters.open_loop_gain,
+        "first_pole_khz": 1e-3 * parameters.first_pole_hz,
+        "second_pole_mhz": 1e-6 * parameters.second_pole_hz,
+        "input_capacitance_ff": 1e15 * parameters.input_capacitance,
+        "feedback_capacitance_ff": 1e15 * parameters.feedback_capacitance,
+        "feedback_conductance_ns": 1e9 * parameters.feedback_conductance,
+        "feedback_saturation_na": 1e9 * parameters.feedback_saturation,
+        "buffer_gain": parameters.buffer_gain,
+        "buffer_pole_mhz": 1e-6 * parameters.buffer_pole_hz,
+        "control_active": float(state == "active"),
+    }
+
+
+def main():
+    try:
+        header = open(os.environ["SIGNOFF_HEADER"]).read()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        open(netlist).close()
+        supply = float(os.environ["SIGNOFF_VDD"])
+        values = model_figures(header, netlist, supply)
+    except (KeyError, OSError, ValueError, simulate.SimulationError, measure.MeasurementError, model.ModelError,
+            subprocess.TimeoutExpired) as error:
+        sys.exit("model failed: %s" % error)
+    for name, value in values.items():
+        print("%s = %.6g" % (name, value))
+
+
+if __name__ == "__main__":
+    main()
