@@ -68,6 +68,7 @@ def switch_figures(path, hit_start=HIT_START):
         "started_active": started_active,
         "flipped": started_active != ended_active,
         "change_v": change,
+        "baseline_step_v": out[last] - out[0],
         "gain_v_per_e": gain,
         "charge_e": charge,
     }
@@ -91,6 +92,7 @@ def pseudo_hit_figures(paths, hit_start=HIT_START):
     for run in flipped:
         direction = "off" if run["started_active"] else "on"
         figures["pseudo_hit_%s_e" % direction] = run["change_v"] / run["gain_v_per_e"]
+        figures["baseline_step_%s_mv" % direction] = 1e3 * run["baseline_step_v"]
     return figures
 
 

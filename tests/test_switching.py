@@ -44,6 +44,15 @@ def write_record(path, started_active=False, flipped=True, step=5e-3, step_start
     return str(path)
 
 
+# BASELINE STEP
+def test_baseline_step_keeps_its_sign(tmp_path):
+    falling = write_record(tmp_path / "control_switch_idle.txt", step=5e-3, drift=20e-3)
+    rising = write_record(tmp_path / "control_switch_active.txt", started_active=True, step=-4e-3)
+    values = switching.pseudo_hit_figures([falling, rising])
+    assert values["baseline_step_on_mv"] == pytest.approx(-25.0, rel=1e-3)
+    assert values["baseline_step_off_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
 # WINDOW
 def test_step_over_100_ns_with_a_drift():
     time = numpy.arange(0.0, 20e-6, 5e-9)
