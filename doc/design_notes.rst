@@ -221,3 +221,45 @@ to 59 degrees at tt, because the larger source carried less current or, sized up
 squeezed itself. We kept the twelve units on vbp. A 140 um follower meets 60 degrees at every
 crossing but gives 119.98 mV at tt against 120, so we keep 160 um and list the loop at ss, 70
 C, 1.7 V.
+
+Two-pole fit too slow for the hit
+---------------------------------
+
+The first model fitted p1 and p2 to the measured open-loop gain with every point weighed
+alike. The gain stage's A has a bump near 180 kHz and falls slower than 1/f from 1 to 10
+MHz, and the fit traded the crossover for the low band. The model's pulse peaked at 93 ns
+against the transistors' 70 ns and its peak was 4.3% low at tt on the extracted core. We
+now weigh each point by 1/abs(1 + T), the share by which an error in A moves the closed loop,
+and hold A0 at the 100 Hz value. The peak is then 1.1% low at tt.
+
+Buffer gain at rest misjudged the hit
+-------------------------------------
+
+The buffer's small-signal gain is 0.83 at tt, but the follower's source sits near the
+supply at rest, so its slope is 0.71 above rest and 0.89 from 50 mV below. A model with
+the gain at rest read the buffer 3% low for a 5618 e hit. The model now takes the
+buffer's whole transfer curve from a ramped copy of the buffer, and a pole.
+
+DC sweeps stalled once MF saturated
+-----------------------------------
+
+The model's block run first swept a DC test current through MF to 3 nA, as the reset bench
+does. Beyond MF's saturation csa_out rails, and every point then needed gmin and source
+stepping. At slow the sweep ran for over 20 minutes, and a DC sweep of the buffer copy took
+2 minutes for the same reason. Both are now slow transient ramps (100 us for MF, 20 us for
+the buffer), and the model bench takes well under a minute at each corner. The ramp's
+charging of Cin and Cf is taken off MF's current.
+
+Notch after the peak of a hit
+-----------------------------
+
+Every corner's pulse falls past its settled level and comes back within 40 to 100 ns of the
+peak (144.7 mV at csa_out at 60 ns, 125 mV at 100 ns, tt, extracted). A probe run of the hit
+deck at tt with v(in), vbp, vcasn and MF's gate saved shows v(in) moving from -0.3 to +0.6 mV
+in that window, while vbp dips 2.4 mV and vcasn rises 1.4 mV with the output's swing. MF's
+gate moves only 2 mV, about 6% of its current. A millivolt at in is about 22 mV at csa_out,
+because Cin is 21 times Cf, so a kick of the bias lines through the gain stage's input
+offset is the likely path. It is not proven. Holding vbp with 100 pF in a trial made the
+overshoot larger (csa_out at 159 mV, out 137.5 mV), so vbp alone is not the cause. The probe
+decks were scratch runs and are not kept. The notch is not fixed. The overshoot is part of
+the peak that the hit rows read, and the model, which has no such path, reads 1.1% low at tt.

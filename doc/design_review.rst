@@ -41,7 +41,8 @@ requirement was eased.
      - The slow corner with low capacitors runs out of swing for 20000 e.
      - serious
      - Fold at about 0.22 V, M1 wide and short.
-     - linearity bench at every corner, crossing run (not run yet, listed)
+     - linearity bench at every corner, and at ss with low passives in the crossings run on
+       the extracted core (crossings record)
    * - DR5
      - The injection mirror stores charge on its gate, so charge arrives after the peak
        and the measured charge depends on the window.
@@ -71,13 +72,14 @@ requirement was eased.
      - The extra sink's gate is fed by a switched 1 uA into a diode whose switch gate ramps
        on a 1.3 pF capacitor, so ctl rises in about 20 us after a 30 us delay. The replica
        carries the same four units on ctl.
-     - control block bench (ctl_rise_us), a transient that starts the control in its
-       other state inside the band (not run yet)
+     - control block bench (ctl_rise_us), control_switch bench (a released transient that
+       starts the control in its other state, row control_pseudo_hit)
    * - DR9
      - The kit's MIM generator starts at 2 um, which is 9.2 fF.
      - minor
-     - Cf is 1.51 um square, to be drawn by the core script.
-     - not built yet (the drawn core)
+     - Cf is drawn by the core script as a 1.51 um square.
+     - LVS of the drawn core (signoff/csa_core.toml), hit_amplitude on the extracted core,
+       Cf of 6.03 fF at tt in the model's block run
    * - R2-1
      - A control that never switches, or never releases, meets every row that can gate.
      - serious

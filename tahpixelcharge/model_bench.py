@@ -199,16 +199,12 @@ def model_figures(header, netlist, supply):
 
 def main():
     try:
-        header = open(os.environ["SIGNOFF_HEADER"]).read()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        open(netlist).close()
-        supply = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, _temperature, supply = simulate.corner()
         values = model_figures(header, netlist, supply)
     except (KeyError, OSError, ValueError, simulate.SimulationError, measure.MeasurementError, model.ModelError,
             subprocess.TimeoutExpired) as error:
         sys.exit("model failed: %s" % error)
-    for name, value in values.items():
-        print("%s = %.6g" % (name, value))
+    simulate.print_figures(values)
 
 
 if __name__ == "__main__":

@@ -17,6 +17,20 @@ class SimulationError(Exception):
     pass
 
 
+# CORNER OF A COMMAND
+def corner():
+    """Header, netlist, temperature and supply that signoff hands a command bench."""
+    header = open(os.environ["SIGNOFF_HEADER"]).read()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    open(netlist).close()
+    return header, netlist, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def print_figures(values):
+    for name, value in values.items():
+        print("%s = %.6g" % (name, value))
+
+
 # RUNS
 def run_deck(name, text):
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)

@@ -147,16 +147,11 @@ def mos_header(header):
 
 def main():
     try:
-        header = open(os.environ["SIGNOFF_HEADER"]).read()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        open(netlist).close()
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        supply = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, temperature, supply = simulate.corner()
         values = spread_figures(header, netlist, temperature, supply)
     except (KeyError, OSError, SimulationError, measure.MeasurementError, subprocess.TimeoutExpired) as error:
         sys.exit("spread failed: %s" % error)
-    for name, value in values.items():
-        print("%s = %.6g" % (name, value))
+    simulate.print_figures(values)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,401 @@
+TahPixelCharge datasheet
+========================
+
+TahPixelCharge is the charge-sensitive amplifier of one pixel of a hybrid silicon pixel
+readout chip in SKY130. A folded-cascode gain stage integrates the sensor's charge on a
+5.5 fF MIM capacitor, a subthreshold pMOS (MF) discharges it at a set current, a pMOS
+source follower drives the pixel's output, and a corner control adds sink current to the
+gain stage where it is weakest (fast and hot). The pixel's output falls by about 22 uV for
+each electron collected, 123 mV for 5618 e at typical, and returns to its baseline in
+about 1 us.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vdd
+     - supply
+     - 1.8 V, 1.7 to 1.9 V
+   * - vss
+     - supply
+     - ground
+   * - in
+     - input
+     - bump pad, sensor anode; positive charge makes out fall
+   * - out
+     - output
+     - buffered output, about 1.66 V at rest at typical, drives 1 pF
+   * - ibias
+     - input
+     - reference current, 1 uA into the pixel
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - supply
+     - 1.7 to 1.9 V
+   * - temperature
+     - 0 to 70 C
+   * - detector
+     - 100 fF, leaking 100 pA, biased from 5 V through 10 Mohm
+   * - load on out
+     - 1 pF
+   * - reference
+     - 1 uA with 100 Mohm across it
+   * - hit
+     - 30 ns current pulse through a 1:100 injection mirror, 5618 e nominal
+
+The corners are tt (1.8 V, 27 C, nominal passives), slow (ss, 1.7 V, 0 C, resistors and
+capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low).
+
+Figures
+-------
+
+Every figure comes from one of these runs. Extracted means the pixel with csa_core drawn
+and extracted (capacitance only) and the other blocks as schematics. Schematic means the
+same pixel with csa_core's two leaves as schematics with estimated wire loads. The circuit
+(cells, spice, layout and the benches of the rows) has not changed since commit 8ec6660.
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - run
+     - what was run
+   * - CI 8ec6660
+     - ``signoff run signoff/tahpixelcharge.toml`` inside ``.ci/run`` on a clean clone at commit 8ec6660 (extracted)
+   * - schematic 8ec6660
+     - ``signoff sim signoff/tahpixelcharge.toml BENCH --corner C --schematic`` at commit 8ec6660
+   * - model d625886
+     - ``signoff sim signoff/tahpixelcharge.toml model --corner C`` at commit d625886, printed output kept in runs/model/model_d625886.txt
+   * - records d625886
+     - ``make enc-sweep`` and ``make linearity-record`` at commit d625886, tables in doc/records
+   * - switch 7aa3715
+     - ``signoff sim signoff/tahpixelcharge.toml control_switch --corner C`` at commit 7aa3715 (extracted)
+
+.. list-table:: Figures at the three corners
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+     - source and run
+   * - peak output for 5618 e (mV)
+     - at least 120 at tt, 102 at every corner
+     - 122.9
+     - 106.7
+     - 139.6
+     - extracted, CI 8ec6660
+   * - peak output for 5618 e (mV)
+     -
+     - 132.0
+     - 113.1
+     - 151.5
+     - schematic 8ec6660
+   * - peak output for 5618 e (mV)
+     -
+     - 121.6
+     - 106.2
+     - 136.4
+     - model, model d625886
+   * - model against transistors, peak for 5618 e (%)
+     - at most 5
+     - 1.06
+     - 0.53
+     - 2.32
+     - model and extracted, model d625886
+   * - charge gain (uV/e)
+     -
+     - 21.87
+     - 19.00
+     - 24.85
+     - extracted, CI 8ec6660
+   * - return within 5% of a 5618 e hit (us)
+     - at most 5 at tt
+     - 1.06
+     - 1.18
+     - 1.00
+     - extracted, CI 8ec6660
+   * - gain spread against tt, control acting (%)
+     - within 15
+     - 0
+     - -13.1
+     - +13.6
+     - extracted, CI 8ec6660
+   * - spread just on the idle side of the switch (%)
+     - within 15
+     - -1.0
+     - -13.1
+     - +8.6
+     - extracted, CI 8ec6660
+   * - spread just on the active side of the switch (%)
+     - within 15
+     - +0.8
+     - -11.7
+     - +13.8
+     - extracted, CI 8ec6660
+   * - INL, 1000 to 20000 e (% of full scale)
+     - at most 2
+     - 1.27
+     - 1.20
+     - 1.15
+     - extracted, CI 8ec6660
+   * - INL, 100 charges from 1000 to 20000 e (% of full scale)
+     -
+     - 0.75
+     - 0.66
+     - 0.79
+     - model, records d625886
+   * - ENC, 100 fF detector (e rms)
+     - at most 200 (stretch 130)
+     - 65.4
+     - 64.6
+     - 71.0
+     - extracted, CI 8ec6660
+   * - ENC, 100 fF detector (e rms)
+     -
+     - 66.8
+     - 65.6
+     - 73.3
+     - model, model d625886
+   * - ENC, 400 fF detector (e rms)
+     -
+     - 137.8
+     - 127.8
+     - 171.7
+     - model, records d625886
+   * - charge left on Cin by finite gain (%)
+     - at most 10 (own row)
+     - 3.18
+     - 1.99
+     - 6.77
+     - model, model d625886
+   * - baseline sigma, 30 mismatch samples (mV)
+     - at most 15
+     - 3.18
+     -
+     -
+     - extracted, CI 8ec6660
+   * - supply current with the reference, control idle (uA)
+     - at most 40 at tt
+     - 36.9
+     -
+     -
+     - extracted, CI 8ec6660
+   * - residual 5 us after a 20000 e hit (%)
+     - stretch, at most 5
+     - 0.005
+     - 0.006
+     - 0.006
+     - extracted, CI 8ec6660
+   * - loop phase margin (degrees)
+     - at least 60
+     - 68.4
+     - 62.0
+     - 70.7
+     - schematic leaves with the extraction's wire totals, CI 8ec6660
+   * - start-up to within 5 mV of the baseline (us)
+     - at most 200
+     - 46.2
+     - 50.6
+     - 61.5
+     - extracted, CI 8ec6660
+   * - MF discharge beyond the leakage (nA)
+     - 0.72 to 1.34 (own row)
+     - 1.03
+     - 0.96
+     - 1.11
+     - extracted, CI 8ec6660
+   * - MF discharge over 30 mismatch samples (nA)
+     - 0.2 to 2 (own row)
+     - 0.80 to 1.49
+     -
+     -
+     - extracted, CI 8ec6660
+   * - pseudo-hit of a control switch at 0 and 70 C (e)
+     - at most 100 (own row)
+     - 5.1, 3.6
+     - 5.4, 3.2
+     - 5.1, 18.9
+     - extracted, CI 8ec6660
+   * - control turn-on and turn-off (C)
+     - inside 0 to 70 at fast (own row)
+     - idle
+     - idle
+     - 52 and 39
+     - extracted, CI 8ec6660
+
+The ENC is an estimate from .noise (1 kHz to 1 GHz at out) over the gain of a hit in the
+same run, because ngspice's devices are silent in a transient. Each of the specification's
+rows and our own rows above is met at the three corners.
+
+Baseline step of the corner control
+-----------------------------------
+
+When the control switches, its extra sink current moves the gain stage's operating point
+and the output settles at a new baseline. The control_switch bench starts the latch in the
+state it leaves and releases it, so each run shows one switch. At tt and slow, and at fast
+at 0 C, that is the control turning off, and at fast at 70 C turning on (switch 7aa3715,
+printed output in runs/control_switch/switch_7aa3715.txt, extracted).
+
+.. list-table:: Settled baseline step of out at a control switch (mV)
+   :header-rows: 1
+
+   * - corner
+     - 0 C
+     - 70 C
+   * - tt
+     - +10.0 (turning off)
+     - +11.4 (turning off)
+   * - slow
+     - +10.2 (turning off)
+     - +11.5 (turning off)
+   * - fast
+     - +9.8 (turning off)
+     - -11.1 (turning on)
+
+A step of about 11 mV is some 500 e of baseline. The extra sink's gate is slowed to over
+10 us, so within 200 ns the output moves by at most 18.9 e (the pseudo-hit row).
+
+Model
+-----
+
+The model (tahpixelcharge/model.py) is the two-pole gain A(s) = A0/((1 + s/p1)(1 + s/p2))
+in the closed loop Vout/I = -A/(s Cin + (1 + A)(s Cf + gf)), followed by the buffer's
+transfer curve and its pole. MF is a conductance gf for small signals and a saturation
+current for large ones, i = Isat (1 - exp(-gf v/Isat)), so a large hit returns as a ramp.
+Hits are solved in time with these nonlinear parts, and noise and small responses use the
+transfer functions.
+
+Its parameters come from block runs at the same corner (benches/model_blocks.sp and
+benches/model_buffer.sp), through the netlist that signoff simulates:
+
+* A test current into in gives A = -v(csa_out)/v(in) and the input admittance Y. Cin, Cf
+  and gf are the least-squares solution of Y = s Cin + (1 + A)(s Cf + gf). A0 is the magnitude of A at
+  100 Hz, and p1 and p2 are fitted to A with each point weighed by 1/abs(1 + T), since that is
+  how much an error in A moves the closed loop.
+* A slow ramp of the test current gives MF's curve. Isat is MF's current, less the ramp's
+  charging currents, where v(in) - v(csa_out) has risen 0.3 V.
+* A copy of the buffer on the pixel's vbp, its input ramped down 0.9 V, gives the
+  buffer's curve. Its pole is where the pixel's own buffer is 3 dB down.
+* Two .noise runs, with 100 fF and with 300 fF at in, give a series noise density (at the
+  input device) and a parallel one (into in) at each frequency.
+
+.. list-table:: Model parameters (model d625886)
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+   * - A0
+     - 666
+     - 894
+     - 369
+   * - p1 (kHz)
+     - 301
+     - 262
+     - 501
+   * - p2 (MHz)
+     - 24.9
+     - 26.6
+     - 21.4
+   * - Cin with the detector (fF)
+     - 125.9
+     - 125.9
+     - 126.4
+   * - Cf (fF)
+     - 6.03
+     - 7.35
+     - 4.90
+   * - gf (nS)
+     - 38.0
+     - 37.3
+     - 36.0
+   * - Isat (nA)
+     - 1.035
+     - 0.966
+     - 1.058
+   * - buffer gain at rest
+     - 0.833
+     - 0.848
+     - 0.820
+   * - buffer pole (MHz)
+     - 26.2
+     - 27.3
+     - 25.2
+
+The model's peak for 5618 e is within 2.4% of the transistors' at every corner. Its pulse
+peaks 6 to 11 ns later than the transistors' (78.5 against 70.5 ns at tt). The
+transistors' pulse also has a notch 40 to 100 ns after its peak that the model does not
+have (design notes, notch after the peak of a hit). The model's INL is below the transistors' (0.75 against 1.27% at tt) because it holds the
+buffer's curve but no large-signal change of the gain stage.
+
+Records too long for CI
+-----------------------
+
+These tables are written by ``make enc-sweep`` and ``make linearity-record``, which run the
+model bench and the transistor bench at each corner and record any failure in the table.
+
+.. include:: records/enc_sweep.rst
+
+.. include:: records/linearity_record.rst
+
+Plots
+-----
+
+The plots are made by ``make plots`` (tahpixelcharge/plots.py) from the record tables and
+from three hit runs on the extracted core.
+
+.. image:: plot_hit_corners.png
+
+.. image:: plot_linearity.png
+
+.. image:: plot_enc_sweep.png
+
+.. image:: plot_noise_spectrum.png
+
+Layout
+------
+
+csa_core is 39.7 x 59.7 um. It passes DRC and LVS in signoff/csa_core.toml, and its
+extraction adds 4.35 fF on in, 5.54 fF on out and 0.148 fF from in to out.
+
+.. image:: csa_core_layout.png
+
+Open items
+----------
+
+These stay in signoff/pending, measured and unmet. None is a row of the specification's
+corners, where every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - best figure
+     - reason
+   * - crossing-function-corners
+     - 96.7 mV at ff with high passives, 93.3 mV at ff, 70 C, 1.7 V with high passives, against 102 mV (extracted)
+     - Cf at its high corner (-20% of gain) meets the fast process
+   * - crossing-loop
+     - 59.4 degrees at ss, 70 C, 1.7 V against 60
+     - the follower's Cgs against its 1 pF load adds lag at the crossover, and a follower narrow enough to hold 60 degrees gives 119.98 mV at tt
+   * - crossing-gain-spread
+     - +28.0% at ss with low passives, -21.3% at ff with high passives, against 15% (extracted)
+     - cap_mim_m3_1 alone moves Cf by -21% and +25%, which needs a per-pixel gain trim
+
+The gain spread rows have three recorded attempts (runs/attempts/gain_spread.rst). The
+loop and function crossings have one attempt each so far (doc/crossings.rst), so neither
+can yet stand at a release.

@@ -62,7 +62,13 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff,
 | MF discharge beyond the leakage (nA) | 0.72 to 1.34 (own row), 0.2 to 2 over 30 samples | 1.03 (0.80 to 1.49) | 0.96 | 1.11 | 1.03 (0.79 to 1.39) | 0.96 | 1.11 |
 | pseudo-hit of a control switch, 0 and 70 C (e) | at most 100 (own row) | 5.1, 3.6 | 5.4, 3.2 | 5.1, 18.9 | | | |
 | control turn-on and turn-off (C) | inside 0 to 70 at fast (own row) | idle | idle | 52 and 39 | | | |
-| model against transistors (%) | at most 5 | not built | | | | | |
+| model against transistors, 5618 e peak (%) | at most 5 | 1.06 | 0.53 | 2.32 | | | |
+| charge left on Cin by finite gain, model (%) | at most 10 (own row) | 3.18 | 1.99 | 6.77 | | | |
+
+The model's figures come from its command bench (`signoff sim signoff/tahpixelcharge.toml
+model --corner CORNER` at commit d625886) on the extracted core's block runs. The datasheet,
+doc/datasheet.rst, has every figure with its source and run, the model's parameters, the
+ENC sweep against detector capacitance, the linearity record and the plots.
 
 The ENC is an estimate: output noise from .noise, 1 kHz to 1 GHz, over the gain of a hit
 in the same run. On the schematic M1 gives 16% of the output noise power at tt and the fold
@@ -85,7 +91,9 @@ the core's layout from its Magic script, and run:
 | `make hit` | the whole pixel with one 5618 e hit at tt, printing its figures |
 | `make test` | the tests of the measurement code (pytest) |
 
-`make signoff` runs `signoff run` whole on each configuration in signoff/, which is what
+`make enc-sweep` and `make linearity-record` run the records too long for CI and write their
+tables into doc/records, and `make plots` draws the datasheet's plots from them. `make
+signoff` runs `signoff run` whole on each configuration in signoff/, which is what
 CI does after `make test` (.ci/run). `make sim BENCH=noise CORNER=slow` runs one bench at
 one corner. `make layout-png` redraws the layout picture from the GDS.
 
@@ -96,10 +104,10 @@ one corner. `make layout-png` redraws the layout picture from the GDS.
 | cells/ | the five leaf cells as xschem schematics |
 | spice/ | csa_core and csa_pixel, hand-written SPICE |
 | benches/ | the ngspice decks of the sign-off benches, their sensor and injection fixture, and block benches |
-| tahpixelcharge/ | the measurement code the benches call, and the spread command |
-| tests/ | pytest tests of the measurement code |
+| tahpixelcharge/ | the measurement code the benches call, the spread and model commands, the Python model, the records and the plots |
+| tests/ | pytest tests of the measurement code and the model, and the planted faults in tests/cases/faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | layout/ | the Magic script that draws csa_core, and the KLayout script that draws its picture |
-| doc/ | the design review, the design notes and the crossings record |
+| doc/ | the datasheet with its plots and record tables, the design review, the design notes and the crossings record |
 | runs/attempts/ | records of attempts at rows still missed |
 | runs/crossings/ | the configurations and the script of the crossings runs |
