@@ -10,9 +10,9 @@ C {devices/ipin.sym} 0 -360 0 0 {name=p3 lab=in}
 C {devices/opin.sym} 0 -340 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 0 -320 0 0 {name=p5 lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M2
-W=48
+W=52
 L=2
-nf=12
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l4 sig_type=std_logic lab=out}
-T {twelve P units, about 12 uA, so the follower's pole into 1 pF sits far enough above the loop's crossover} 240 -310 0 0 0.2 0.2 {}
+T {thirteen P units, about 13 uA, so the follower's pole into 1 pF sits far enough above the loop's crossover to hold 60 degrees at ss, 70 C, 1.7 V} 240 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=M1
 W=160
 L=0.15
