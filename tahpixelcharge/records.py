@@ -48,8 +48,9 @@ def model_parameters(folder):
 
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # The records' own tables are left out, since a run rewrites them.
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return (result.stdout.strip() or "unknown") + (" with local changes" if dirty else "")
 
 
