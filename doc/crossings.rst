@@ -311,17 +311,92 @@ which is the case RS2 of the design review describes.
      - +9.1
      - -9.1
 
-Misses on the extracted core, each listed in signoff/pending:
+Misses on the extracted core with the twelve-unit buffer:
 
 * At ff with high passives the 5618 e peak is 96.7 mV against the 102 mV of
   function_corners, because Cf at its high corner (-20% of gain) meets the fast process
   (-5.6% with the control acting).
 * At ss, 70 C, 1.7 V the loop's phase margin is 59.4 degrees against 60. The follower's Cgs
   against its 1 pF load costs the margin there, and a narrower follower that holds 60
-  degrees misses the hit amplitude at tt (design notes).
+  degrees misses the hit amplitude at tt (design notes). Thirteen P units close it (next
+  section).
 * The gain spread with crossed passives is +28.0% and -21.3%, for the reason given above.
 * At ff, 70 C, 1.7 V the control stays idle (RV6). The spread is +9.1% there, -9.1% with
   nominal passives, inside 15%.
+
+Thirteen P units in the buffer
+------------------------------
+
+The buffer's source went from twelve to thirteen P units (loop crossing attempts). We ran
+the hit and loop benches at the six crossings (``runs/crossings/run.sh FOLDER "hit loop"``),
+the hit at ff_hot_low_supply_high_passives and the spread bench at the two crossings of the
+passives, all on the extracted core at commit 50d6463.
+
+.. list-table:: Pixel on the extracted core, thirteen P units
+   :header-rows: 1
+
+   * - crossing
+     - peak for 5618 e (mV)
+     - gain (uV/e)
+     - loop phase margin (degrees)
+     - crossover (MHz)
+   * - ss_cold_high_supply
+     - 104.1
+     - 18.53
+     - 64.2
+     - 14.0
+   * - ss_hot_low_supply
+     - 106.6
+     - 18.98
+     - 61.7
+     - 11.5
+   * - ff_cold_low_supply
+     - 129.3
+     - 23.02
+     - 88.0
+     - 6.7
+   * - ff_hot_low_supply
+     - 131.4
+     - 23.39
+     - 81.9
+     - 6.1
+   * - ss_low_passives
+     - 153.8
+     - 27.38
+     - 75.5
+     - 10.0
+   * - ff_high_passives
+     - 95.3 (missed)
+     - 16.97
+     - 65.7
+     - 10.1
+   * - ff_hot_low_supply_high_passives
+     - 91.5 (missed)
+     - 16.29
+     -
+     -
+
+.. list-table:: Gain spread on the extracted core, thirteen P units (spread bench)
+   :header-rows: 1
+
+   * - crossing
+     - gain_spread (%)
+     - idle side (%)
+     - active side (%)
+     - nominal passives (%)
+   * - ss_low_passives
+     - +27.9
+     - +27.9
+     - +29.8
+     - +5.2
+   * - ff_high_passives
+     - -20.8
+     - -24.5
+     - -20.8
+     - -5.0
+
+The loop holds 60 degrees at every crossing. The two function crossings with high passives
+and the gain spread with crossed passives stay in signoff/pending with these figures.
 
 Cases from the review
 ---------------------

@@ -5,8 +5,8 @@ TahPixelCharge is the charge-sensitive amplifier of one pixel of a hybrid silico
 readout chip in SKY130. A folded-cascode gain stage integrates the sensor's charge on a
 5.5 fF MIM capacitor, a subthreshold pMOS (MF) discharges it at a set current, a pMOS
 source follower drives the pixel's output, and a corner control adds sink current to the
-gain stage where it is weakest (fast and hot). The pixel's output falls by about 22 uV for
-each electron collected, 123 mV for 5618 e at typical, and returns to its baseline in
+gain stage where it is weakest (fast and hot). The pixel's output falls by about 21 uV for
+each electron collected, 120 mV for 5618 e at typical, and returns to its baseline in
 about 1 us.
 
 Ports
@@ -63,24 +63,24 @@ Figures
 
 Every figure comes from one of these runs. Extracted means the pixel with csa_core drawn
 and extracted (capacitance only) and the other blocks as schematics. Schematic means the
-same pixel with csa_core's two leaves as schematics with estimated wire loads. The circuit
-(cells, spice, layout and the benches of the rows) has not changed since commit 8ec6660.
+same pixel with csa_core's two leaves as schematics with estimated wire loads. The model
+bench runs in the same sign-off run, so its figures at 18377d7 are those of the model runs
+at 50d6463, the last commit that changed the circuit. signoff's own table labels every row
+"met on the schematic", because three of the four blocks are schematics.
 
 .. list-table:: Runs
    :header-rows: 1
 
    * - run
      - what was run
-   * - CI 8ec6660
-     - ``signoff run signoff/tahpixelcharge.toml`` inside ``.ci/run`` on a clean clone at commit 8ec6660 (extracted)
-   * - schematic 8ec6660
-     - ``signoff sim signoff/tahpixelcharge.toml BENCH --corner C --schematic`` at commit 8ec6660
-   * - model d625886
-     - ``signoff sim signoff/tahpixelcharge.toml model --corner C`` at commit d625886, printed output kept in runs/model/model_d625886.txt
-   * - records d625886
-     - ``make enc-sweep`` and ``make linearity-record`` at commit d625886, tables in doc/records
-   * - switch 7aa3715
-     - ``signoff sim signoff/tahpixelcharge.toml control_switch --corner C`` at commit 7aa3715 (extracted)
+   * - CI 18377d7
+     - ``signoff run signoff/tahpixelcharge.toml`` inside ``.ci/run`` on a clean clone with an empty HOME at commit 18377d7 (extracted), its table kept in runs/ci/tahpixelcharge_18377d7.md
+   * - schematic 18377d7
+     - ``signoff sim signoff/tahpixelcharge.toml hit --corner C --schematic`` at commit 18377d7, printed output in runs/hit/hit_schematic_18377d7.txt
+   * - model 50d6463
+     - ``signoff sim signoff/tahpixelcharge.toml model --corner C`` at commit 50d6463, printed output in runs/model/model_50d6463.txt
+   * - records 90f1dcf
+     - ``make enc-sweep`` and ``make linearity-record`` at commit 90f1dcf, tables in doc/records
 
 .. list-table:: Figures at the three corners
    :header-rows: 1
@@ -93,148 +93,160 @@ same pixel with csa_core's two leaves as schematics with estimated wire loads. T
      - source and run
    * - peak output for 5618 e (mV)
      - at least 120 at tt, 102 at every corner
-     - 122.9
-     - 106.7
-     - 139.6
-     - extracted, CI 8ec6660
+     - 120.3
+     - 104.5
+     - 137.4
+     - extracted, CI 18377d7
    * - peak output for 5618 e (mV)
-     -
-     - 132.0
-     - 113.1
-     - 151.5
-     - schematic 8ec6660
+     - 
+     - 129.2
+     - 110.7
+     - 149.1
+     - schematic, schematic 18377d7
    * - peak output for 5618 e (mV)
-     -
-     - 121.6
-     - 106.2
-     - 136.4
-     - model, model d625886
+     - 
+     - 120.7
+     - 105.5
+     - 135.5
+     - model, CI 18377d7
    * - model against transistors, peak for 5618 e (%)
      - at most 5
-     - 1.06
-     - 0.53
-     - 2.32
-     - model and extracted, model d625886
+     - 0.28
+     - 0.96
+     - 1.39
+     - model and extracted, CI 18377d7
    * - charge gain (uV/e)
-     -
-     - 21.87
-     - 19.00
-     - 24.85
-     - extracted, CI 8ec6660
+     - 
+     - 21.42
+     - 18.60
+     - 24.46
+     - extracted, CI 18377d7
    * - return within 5% of a 5618 e hit (us)
      - at most 5 at tt
      - 1.06
      - 1.18
      - 1.00
-     - extracted, CI 8ec6660
+     - extracted, CI 18377d7
    * - gain spread against tt, control acting (%)
      - within 15
      - 0
-     - -13.1
-     - +13.6
-     - extracted, CI 8ec6660
+     - -13.2
+     - +14.2
+     - extracted, CI 18377d7
    * - spread just on the idle side of the switch (%)
      - within 15
-     - -1.0
-     - -13.1
+     - -1.2
+     - -13.2
      - +8.6
-     - extracted, CI 8ec6660
+     - extracted, CI 18377d7
    * - spread just on the active side of the switch (%)
      - within 15
-     - +0.8
-     - -11.7
-     - +13.8
-     - extracted, CI 8ec6660
+     - +1.0
+     - -11.4
+     - +14.4
+     - extracted, CI 18377d7
+   * - spread with nominal passives (%)
+     - within 15 (own row)
+     - 0
+     - +5.2
+     - -5.0
+     - extracted, CI 18377d7
    * - INL, 1000 to 20000 e (% of full scale)
      - at most 2
-     - 1.27
-     - 1.20
-     - 1.15
-     - extracted, CI 8ec6660
+     - 1.45
+     - 1.41
+     - 1.25
+     - extracted, CI 18377d7
    * - INL, 100 charges from 1000 to 20000 e (% of full scale)
-     -
-     - 0.75
-     - 0.66
-     - 0.79
-     - model, records d625886
+     - 
+     - 0.80
+     - 0.71
+     - 0.83
+     - model, records 90f1dcf
    * - ENC, 100 fF detector (e rms)
      - at most 200 (stretch 130)
-     - 65.4
+     - 65.1
      - 64.6
-     - 71.0
-     - extracted, CI 8ec6660
+     - 70.8
+     - extracted, CI 18377d7
    * - ENC, 100 fF detector (e rms)
-     -
-     - 66.8
-     - 65.6
-     - 73.3
-     - model, model d625886
+     - 
+     - 65.7
+     - 64.6
+     - 72.4
+     - model, CI 18377d7
    * - ENC, 400 fF detector (e rms)
-     -
-     - 137.8
-     - 127.8
-     - 171.7
-     - model, records d625886
+     - 
+     - 133.7
+     - 123.8
+     - 168.4
+     - model, records 90f1dcf
    * - charge left on Cin by finite gain (%)
      - at most 10 (own row)
      - 3.18
      - 1.99
      - 6.77
-     - model, model d625886
+     - model, CI 18377d7
    * - baseline sigma, 30 mismatch samples (mV)
      - at most 15
-     - 3.18
-     -
-     -
-     - extracted, CI 8ec6660
+     - 3.14
+     - 
+     - 
+     - extracted, CI 18377d7
    * - supply current with the reference, control idle (uA)
      - at most 40 at tt
-     - 36.9
-     -
-     -
-     - extracted, CI 8ec6660
+     - 37.9
+     - 
+     - 
+     - extracted, CI 18377d7
    * - residual 5 us after a 20000 e hit (%)
      - stretch, at most 5
      - 0.005
      - 0.006
-     - 0.006
-     - extracted, CI 8ec6660
+     - 0.005
+     - extracted, CI 18377d7
    * - loop phase margin (degrees)
      - at least 60
-     - 68.4
-     - 62.0
-     - 70.7
-     - schematic leaves with the extraction's wire totals, CI 8ec6660
+     - 71.9
+     - 64.6
+     - 74.0
+     - schematic leaves with the extraction's wire totals, CI 18377d7
+   * - peaking of the feedback replica's loop (dB)
+     - at most 1 (own row)
+     - 0
+     - 0
+     - 0
+     - schematic leaves with the extraction's wire totals, CI 18377d7
    * - start-up to within 5 mV of the baseline (us)
      - at most 200
-     - 46.2
-     - 50.6
-     - 61.5
-     - extracted, CI 8ec6660
+     - 46.1
+     - 50.5
+     - 61.4
+     - extracted, CI 18377d7
    * - MF discharge beyond the leakage (nA)
      - 0.72 to 1.34 (own row)
      - 1.03
      - 0.96
      - 1.11
-     - extracted, CI 8ec6660
+     - extracted, CI 18377d7
    * - MF discharge over 30 mismatch samples (nA)
      - 0.2 to 2 (own row)
      - 0.80 to 1.49
-     -
-     -
-     - extracted, CI 8ec6660
+     - 
+     - 
+     - extracted, CI 18377d7
    * - pseudo-hit of a control switch at 0 and 70 C (e)
      - at most 100 (own row)
-     - 5.1, 3.6
+     - 5.2, 3.7
      - 5.4, 3.2
-     - 5.1, 18.9
-     - extracted, CI 8ec6660
+     - 5.2, 19.1
+     - extracted, CI 18377d7
    * - control turn-on and turn-off (C)
      - inside 0 to 70 at fast (own row)
      - idle
      - idle
      - 52 and 39
-     - extracted, CI 8ec6660
+     - extracted, CI 18377d7
 
 The ENC is an estimate from .noise (1 kHz to 1 GHz at out) over the gain of a hit in the
 same run, because ngspice's devices are silent in a transient. Each of the specification's
@@ -246,8 +258,8 @@ Baseline step of the corner control
 When the control switches, its extra sink current moves the gain stage's operating point
 and the output settles at a new baseline. The control_switch bench starts the latch in the
 state it leaves and releases it, so each run shows one switch. At tt and slow, and at fast
-at 0 C, that is the control turning off, and at fast at 70 C turning on (switch 7aa3715,
-printed output in runs/control_switch/switch_7aa3715.txt, extracted).
+at 0 C, that is the control turning off, and at fast at 70 C turning on (CI 18377d7,
+extracted).
 
 .. list-table:: Settled baseline step of out at a control switch (mV)
    :header-rows: 1
@@ -256,17 +268,17 @@ printed output in runs/control_switch/switch_7aa3715.txt, extracted).
      - 0 C
      - 70 C
    * - tt
-     - +10.0 (turning off)
-     - +11.4 (turning off)
+     - +9.9 (turning off)
+     - +11.3 (turning off)
    * - slow
-     - +10.2 (turning off)
-     - +11.5 (turning off)
+     - +10.1 (turning off)
+     - +11.4 (turning off)
    * - fast
-     - +9.8 (turning off)
+     - +9.7 (turning off)
      - -11.1 (turning on)
 
 A step of about 11 mV is some 500 e of baseline. The extra sink's gate is slowed to over
-10 us, so within 200 ns the output moves by at most 18.9 e (the pseudo-hit row).
+10 us, so within 200 ns the output moves by at most 19.1 e (the pseudo-hit row).
 
 Model
 -----
@@ -292,7 +304,7 @@ benches/model_buffer.sp), through the netlist that signoff simulates:
 * Two .noise runs, with 100 fF and with 300 fF at in, give a series noise density (at the
   input device) and a parallel one (into in) at each frequency.
 
-.. list-table:: Model parameters (model d625886)
+.. list-table:: Model parameters (model 50d6463)
    :header-rows: 1
 
    * - parameter
@@ -304,19 +316,19 @@ benches/model_buffer.sp), through the netlist that signoff simulates:
      - 894
      - 369
    * - p1 (kHz)
-     - 301
-     - 262
-     - 501
+     - 297
+     - 259
+     - 495
    * - p2 (MHz)
-     - 24.9
-     - 26.6
-     - 21.4
+     - 26.4
+     - 27.8
+     - 22.7
    * - Cin with the detector (fF)
      - 125.9
      - 125.9
-     - 126.4
+     - 126.3
    * - Cf (fF)
-     - 6.03
+     - 6.04
      - 7.35
      - 4.90
    * - gf (nS)
@@ -328,18 +340,18 @@ benches/model_buffer.sp), through the netlist that signoff simulates:
      - 0.966
      - 1.058
    * - buffer gain at rest
-     - 0.833
-     - 0.848
-     - 0.820
+     - 0.824
+     - 0.838
+     - 0.815
    * - buffer pole (MHz)
-     - 26.2
-     - 27.3
-     - 25.2
+     - 28.2
+     - 29.2
+     - 27.0
 
-The model's peak for 5618 e is within 2.4% of the transistors' at every corner. Its pulse
-peaks 6 to 11 ns later than the transistors' (78.5 against 70.5 ns at tt). The
+The model's peak for 5618 e is within 1.4% of the transistors' at every corner. Its pulse
+peaks 5 to 13 ns later than the transistors' (79.0 against 68.5 ns at tt). The
 transistors' pulse also has a notch 40 to 100 ns after its peak that the model does not
-have (design notes, notch after the peak of a hit). The model's INL is below the transistors' (0.75 against 1.27% at tt) because it holds the
+have (design notes, notch after the peak of a hit). The model's INL is below the transistors' (0.80 against 1.45% at tt) because it holds the
 buffer's curve but no large-signal change of the gain stage.
 
 Records too long for CI
@@ -377,8 +389,8 @@ extraction adds 4.35 fF on in, 5.54 fF on out and 0.148 fF from in to out.
 Open items
 ----------
 
-These stay in signoff/pending, measured and unmet. None is a row of the specification's
-corners, where every row is met.
+These stay in signoff/pending, measured and unmet. They are crossings of the
+specification's ranges beyond its three corners, where every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -387,15 +399,13 @@ corners, where every row is met.
      - best figure
      - reason
    * - crossing-function-corners
-     - 96.7 mV at ff with high passives, 93.3 mV at ff, 70 C, 1.7 V with high passives, against 102 mV (extracted)
+     - 95.3 mV at ff with high passives, 91.5 mV at ff, 70 C, 1.7 V with high passives, against 102 mV (extracted, crossings record)
      - Cf at its high corner (-20% of gain) meets the fast process
-   * - crossing-loop
-     - 59.4 degrees at ss, 70 C, 1.7 V against 60
-     - the follower's Cgs against its 1 pF load adds lag at the crossover, and a follower narrow enough to hold 60 degrees gives 119.98 mV at tt
    * - crossing-gain-spread
-     - +28.0% at ss with low passives, -21.3% at ff with high passives, against 15% (extracted)
+     - +27.9% (+29.8% on the active side) at ss with low passives, -20.8% (-24.5% on the idle side) at ff with high passives, against 15% (extracted, crossings record)
      - cap_mim_m3_1 alone moves Cf by -21% and +25%, which needs a per-pixel gain trim
 
-The gain spread rows have three recorded attempts (runs/attempts/gain_spread.rst). The
-loop and function crossings have one attempt each so far (doc/crossings.rst), so neither
-can yet stand at a release.
+The gain spread rows have three recorded attempts (runs/attempts/gain_spread.rst), whose
+cause the function crossing shares. The function crossing has no attempts of its own
+recorded, so it cannot yet stand at a release. The loop crossing was closed by the third of
+its attempts (runs/attempts/crossing_loop.rst).

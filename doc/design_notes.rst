@@ -219,8 +219,9 @@ The second review found the buffer's twelve P units within 7 mV of saturation at
 density from a local diode fed from vbn. Its VSD rose to 0.145 V at tt, but the loop read 52
 to 59 degrees at tt, because the larger source carried less current or, sized up, again
 squeezed itself. We kept the twelve units on vbp. A 140 um follower meets 60 degrees at every
-crossing but gives 119.98 mV at tt against 120, so we keep 160 um and list the loop at ss, 70
-C, 1.7 V.
+crossing but gives 119.98 mV at tt against 120, so we kept 160 um. Later, thirteen P units
+held 61.7 degrees at ss, 70 C, 1.7 V with 120.31 mV at tt, and fourteen lost the hit
+amplitude (loop crossing attempts).
 
 Two-pole fit too slow for the hit
 ---------------------------------
@@ -254,7 +255,8 @@ Notch after the peak of a hit
 -----------------------------
 
 Every corner's pulse falls past its settled level and comes back within 40 to 100 ns of the
-peak (144.7 mV at csa_out at 60 ns, 125 mV at 100 ns, tt, extracted). A probe run of the hit
+peak (144.7 mV at csa_out at 60 ns, 125 mV at 100 ns, tt, extracted, with the buffer's
+source still at twelve P units). A probe run of the hit
 deck at tt with v(in), vbp, vcasn and MF's gate saved shows v(in) moving from -0.3 to +0.6 mV
 in that window, while vbp dips 2.4 mV and vcasn rises 1.4 mV with the output's swing. MF's
 gate moves only 2 mV, about 6% of its current. A millivolt at in is about 22 mV at csa_out,
@@ -262,4 +264,5 @@ because Cin is 21 times Cf, so a kick of the bias lines through the gain stage's
 offset is the likely path. It is not proven. Holding vbp with 100 pF in a trial made the
 overshoot larger (csa_out at 159 mV, out 137.5 mV), so vbp alone is not the cause. The probe
 decks were scratch runs and are not kept. The notch is not fixed. The overshoot is part of
-the peak that the hit rows read, and the model, which has no such path, reads 1.1% low at tt.
+the peak that the hit rows read. The model, which has no such path, read 1.1% low at tt
+then, and reads 0.3% high with thirteen P units.

@@ -139,12 +139,12 @@ names the extracted core.
    * - RV3
      - The buffer passes 0.81 of csa_out at the peak, and the hit amplitude has 5% margin.
      - serious
-     - The follower is 160 um wide at L=0.15 on twelve P units, paid for by a half replica.
+     - The follower is 160 um wide at L=0.15 on thirteen P units, paid for by a half replica.
        A 200 um follower gave 137 mV but cost the loop's phase margin (51 degrees), and a
        bootstrapped drain and a lower-density source were tried and dropped (design notes).
-       On the extracted core the hit gives 122.9 mV at tt, 106.7 mV at slow and 139.6 mV at
-       fast, so the 138 mV aim is not reached. At ff with high passives it gives 96.7 mV
-       against 102 mV, which is listed. The INL at ss with low passives is 1.29%.
+       On the extracted core the hit gives 120.3 mV at tt, 104.5 mV at slow and 137.4 mV at
+       fast (CI 18377d7), so the 138 mV aim is not reached. At ff with high passives it
+       gives 95.3 mV against 102 mV, which is listed. The INL at ss with low passives is 1.29%.
      - hit bench (buffer_ratio), function_corners at the crossings, hit_amplitude on the
        extracted core
    * - RV4
@@ -216,7 +216,7 @@ names the extracted core.
        9.5 uA. The pixel drew 38.8 uA at tt against 40 uA.
      - medium
      - The notes now state the currents. The replica is a half copy, and the pixel draws
-       36.9 uA at tt with twelve P units in the buffer.
+       37.9 uA at tt with thirteen P units in the buffer (CI 18377d7).
      - power bench
    * - RR6
      - At ss, 1.7 V and 0 C the tap's first series device has 61 mV across it.
@@ -264,19 +264,21 @@ names the extracted core.
        follower's block gain is 0.80 at rest.
      - medium
      - A source at a quarter and at a third of the reference density was tried and cost
-       the loop's margin (design notes). The pixel's INL is 1.20% at slow on the extracted
-       core.
+       the loop's margin (design notes). The pixel's INL is 1.41% at slow on the extracted
+       core (CI 18377d7).
      - linearity bench at every corner and crossing
    * - RS3
      - The hit amplitude at tt had 10% margin on the schematic, and the redrawn core adds
        load.
      - medium
-     - Measured on the redrawn core: 122.9 mV at tt, 2.4% above the row.
+     - Measured on the redrawn core: 120.3 mV at tt, 0.3% above the row (CI 18377d7). The
+       thirteenth P unit that holds the loop at ss, 70 C, 1.7 V took 2.6 mV of it.
      - hit bench on the extracted core
    * - RS4
-     - The supply current has 7.7% margin (36.9 uA).
+     - The supply current has 7.7% margin (36.9 uA, twelve P units).
      - medium
-     - None. The buffer's twelve units hold the loop's margin.
+     - None. The buffer's units hold the loop's margin. With thirteen the pixel draws 37.9
+       uA (5.4% margin, CI 18377d7).
      - power bench
    * - RS5
      - The MF tap's series stack has only 125 mV at slow, and its current drops 6.6%.

@@ -2,8 +2,8 @@
 
 TahPixelCharge is the charge-sensitive amplifier of one pixel of a hybrid silicon pixel
 readout chip in SKY130. It collects positive charge from a 100 fF sensor, and its buffered
-output falls by about 22 uV per electron, linear from 1000 to 20000 electrons, with an ENC
-near 65 e rms. It runs from 1.8 V (1.7 to 1.9 V) at 0 to 70 C and draws 37 uA.
+output falls by about 21 uV per electron, linear from 1000 to 20000 electrons, with an ENC
+near 65 e rms. It runs from 1.8 V (1.7 to 1.9 V) at 0 to 70 C and draws 38 uA.
 
 ```
                         vdd
@@ -20,7 +20,7 @@ near 65 e rms. It runs from 1.8 V (1.7 to 1.9 V) at 0 to 70 C and draws 37 uA.
 The gain stage is a folded cascode with one wide, short pMOS input device and a long fold
 sink whose gate is filtered near 9 kHz. The feedback capacitor is reset by a subthreshold
 pMOS (MF) whose gate comes from a half-size replica of the gain stage through a ratio tap
-of the reference. The buffer is a 160 um pMOS source follower on about 12 uA. The corner control
+of the reference. The buffer is a 160 um pMOS source follower on about 13 uA. The corner control
 senses the input device's gate-source voltage against two nMOS thresholds and, where the
 gain stage is weakest (ff and hot), adds 1.9 uA at the fold node through a gate slowed to
 about 15 us. Its latch and feeds run from local copies of the bias lines.
@@ -34,49 +34,51 @@ twenty diode units.
 ## Results
 
 The extracted figures come from the pixel with csa_core drawn and extracted (capacitance
-only) and the other blocks as schematics. The schematic figures come from the same
-configuration with `--schematic`, which has no wire loads inside the core. Each figure is
-from `signoff sim signoff/tahpixelcharge.toml BENCH --corner CORNER [--schematic]` at the
-commit that last changed this table. The loop and replica benches open the loop between
-the core's leaves, so they run on the schematic leaves with the extraction's wire totals.
-Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V,
-70 C, passives low).
+only) and the other blocks as schematics, in the sign-off run of `.ci/run` on a clean clone
+at commit 18377d7 (its table is kept in runs/ci/tahpixelcharge_18377d7.md). The schematic
+peaks come from `signoff sim signoff/tahpixelcharge.toml hit --corner CORNER --schematic` at
+the same commit (runs/hit/hit_schematic_18377d7.txt). The loop and replica benches open the
+loop between the core's leaves, so they run on the schematic leaves with the extraction's
+wire totals. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast
+(ff, 1.9 V, 70 C, passives low). signoff's table labels every row "met on the schematic",
+because three of the four blocks are schematics.
 
-| figure | limit | tt extracted | slow extracted | fast extracted | tt schematic | slow schematic | fast schematic |
-|---|---|---|---|---|---|---|---|
-| peak output for 5618 e (mV) | at least 120 at tt (extracted), 102 at every corner | 122.9 | 106.7 | 139.6 | 132.0 | 113.1 | 151.5 |
-| gain (uV/e) | | 21.87 | 19.00 | 24.85 | 23.49 | 20.12 | 26.96 |
-| return of a 5618 e hit within 5% (us) | at most 5 at tt | 1.06 | 1.18 | 1.00 | 1.05 | 1.16 | 0.99 |
-| gain spread against tt, control acting (%) | within 15 | 0 | -13.1 | +13.6 | 0 | -14.3 | +14.8 |
-| spread just on the idle side of the switch (%) | within 15 | -1.0 | -13.1 | +8.6 | | -14.3 | +9.7 |
-| spread just on the active side of the switch (%) | within 15 | +0.8 | -11.7 | +13.8 | | -12.7 | +15.0 |
-| spread with nominal passives (%) | within 15 (own row) | 0 | +5.3 | -5.6 | 0 | +5.2 | -5.8 |
-| INL, 1000 to 20000 e (% of full scale) | at most 2 | 1.27 | 1.20 | 1.15 | 1.26 | 1.21 | 1.07 |
-| ENC estimate, 100 fF detector (e rms) | at most 200 (stretch 130) | 65.4 | 64.6 | 71.0 | 63.4 | 62.8 | 68.9 |
-| baseline sigma, 30 mismatch samples (mV) | at most 15 | 3.18 | | | 3.62 | | |
-| supply current, control idle (uA) | at most 40 | 36.9 | | | 36.9 | | |
-| residual 5 us after 20000 e (%) | stretch, at most 5 | 0.005 | 0.006 | 0.006 | 0.005 | 0.008 | 0.006 |
-| loop phase margin (degrees) | at least 60 | 68.4 | 62.0 | 70.7 | | | |
-| peaking of the feedback replica's loop (dB) | at most 1 (own row) | 0 | 0 | 0 | | | |
-| start-up to within 5 mV (us) | at most 200 | 46.2 | 50.6 | 61.5 | 45.6 | 49.9 | 61.3 |
-| MF discharge beyond the leakage (nA) | 0.72 to 1.34 (own row), 0.2 to 2 over 30 samples | 1.03 (0.80 to 1.49) | 0.96 | 1.11 | 1.03 (0.79 to 1.39) | 0.96 | 1.11 |
-| pseudo-hit of a control switch, 0 and 70 C (e) | at most 100 (own row) | 5.1, 3.6 | 5.4, 3.2 | 5.1, 18.9 | | | |
-| control turn-on and turn-off (C) | inside 0 to 70 at fast (own row) | idle | idle | 52 and 39 | | | |
-| model against transistors, 5618 e peak (%) | at most 5 | 1.06 | 0.53 | 2.32 | | | |
-| charge left on Cin by finite gain, model (%) | at most 10 (own row) | 3.18 | 1.99 | 6.77 | | | |
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| peak output for 5618 e, extracted (mV) | at least 120 at tt, 102 at every corner | 120.3 | 104.5 | 137.4 |
+| peak output for 5618 e, schematic (mV) | | 129.2 | 110.7 | 149.1 |
+| gain (uV/e) | | 21.42 | 18.60 | 24.46 |
+| return of a 5618 e hit within 5% (us) | at most 5 at tt | 1.06 | 1.18 | 1.00 |
+| gain spread against tt, control acting (%) | within 15 | 0 | -13.2 | +14.2 |
+| spread just on the idle side of the switch (%) | within 15 | -1.2 | -13.2 | +8.6 |
+| spread just on the active side of the switch (%) | within 15 | +1.0 | -11.4 | +14.4 |
+| spread with nominal passives (%) | within 15 (own row) | 0 | +5.2 | -5.0 |
+| INL, 1000 to 20000 e (% of full scale) | at most 2 | 1.45 | 1.41 | 1.25 |
+| ENC estimate, 100 fF detector (e rms) | at most 200 (stretch 130) | 65.1 | 64.6 | 70.8 |
+| baseline sigma, 30 mismatch samples (mV) | at most 15 | 3.14 | | |
+| supply current, control idle (uA) | at most 40 | 37.9 | | |
+| residual 5 us after 20000 e (%) | stretch, at most 5 | 0.005 | 0.006 | 0.005 |
+| loop phase margin (degrees) | at least 60 | 71.9 | 64.6 | 74.0 |
+| peaking of the feedback replica's loop (dB) | at most 1 (own row) | 0 | 0 | 0 |
+| start-up to within 5 mV (us) | at most 200 | 46.1 | 50.5 | 61.4 |
+| MF discharge beyond the leakage (nA) | 0.72 to 1.34 (own row), 0.2 to 2 over 30 samples | 1.03 (0.80 to 1.49) | 0.96 | 1.11 |
+| pseudo-hit of a control switch, 0 and 70 C (e) | at most 100 (own row) | 5.2, 3.7 | 5.4, 3.2 | 5.2, 19.1 |
+| control turn-on and turn-off (C) | inside 0 to 70 at fast (own row) | idle | idle | 52 and 39 |
+| model against transistors, 5618 e peak (%) | at most 5 | 0.28 | 0.96 | 1.39 |
+| charge left on Cin by finite gain, model (%) | at most 10 (own row) | 3.18 | 1.99 | 6.77 |
 
-The model's figures come from its command bench (`signoff sim signoff/tahpixelcharge.toml
-model --corner CORNER` at commit d625886) on the extracted core's block runs. The datasheet,
-doc/datasheet.rst, has every figure with its source and run, the model's parameters, the
-ENC sweep against detector capacitance, the linearity record and the plots.
+The model's figures come from its command bench on the extracted core's block runs. The
+datasheet, doc/datasheet.rst, has every figure with its source and run, the model's
+parameters, the ENC sweep against detector capacitance, the linearity record and the plots.
 
 The ENC is an estimate: output noise from .noise, 1 kHz to 1 GHz, over the gain of a hit
-in the same run. On the schematic M1 gives 16% of the output noise power at tt and the fold
-sink path 43%. The crossings of the specification's ranges are recorded in
-doc/crossings.rst, the gain spread attempts in runs/attempts/gain_spread.rst, and every open
-item with its reason in signoff/pending. csa_core alone passes DRC, LVS and extraction in
+in the same run. The crossings of the specification's ranges are recorded in
+doc/crossings.rst, the attempts at missed rows in runs/attempts/, and every open item with
+its reason in signoff/pending. csa_core alone passes DRC, LVS and extraction in
 signoff/csa_core.toml, with 4.35 fF of wiring on in, 5.54 fF on out and 0.148 fF from in to
-out.
+out. Three planted faults (tests/cases/faults) are caught by `signoff run`: a buffer
+follower with its body on vdd (hit_amplitude), the vcasn diode at L=1 (the model's
+charge_loss) and an MR1 finger on in (LVS of csa_core).
 
 ## Set-up and main job
 
