@@ -108,17 +108,13 @@ def buffer_pole(frequency, response):
 
 
 # BLOCK RUNS
-def read_state(path, names):
-    return figures.read_named(path, names)
-
-
 def run_blocks(header, netlist, state, supply):
     """The block runs at the corner of `header`, with the control forced to `state`."""
     forced = simulate.nodeset(state, supply)
     folders = {name: simulate.run_bench(name, "benches/model_%s.sp" % name, header, netlist, forced)
                for name in ("buffer", "blocks")}
     for name, folder in folders.items():
-        control = read_state(os.path.join(folder, "%s_state.txt" % name), ["control_v"])["control_v"]
+        control = figures.read_named(os.path.join(folder, "%s_state.txt" % name), ["control_v"])["control_v"]
         if simulate.is_active(control) != (state == "active"):
             raise simulate.SimulationError("%s run: the control is not %s at the operating point" % (name, state))
     return folders["blocks"], folders["buffer"]
@@ -135,11 +131,11 @@ def parameters_from_runs(blocks, buffer_folder):
     time, (current, across, input_voltage) = measure.read_wrdata(os.path.join(blocks, "blocks_feedback.txt"), 3)
     saturation = saturation_current(*feedback_curve(time, current, across, input_voltage, cin, cf))
 
-    rest = read_state(os.path.join(buffer_folder, "buffer_state.txt"), ["control_v", "core_rest_v"])["core_rest_v"]
+    rest = figures.read_named(os.path.join(buffer_folder, "buffer_state.txt"), ["control_v", "core_rest_v"])["core_rest_v"]
     _, (source, output) = measure.read_wrdata(os.path.join(buffer_folder, "buffer_curve.txt"), 2)
     curve_in, curve_out = buffer_curve(source[::-1], output[::-1], rest)
 
-    states = read_state(os.path.join(blocks, "blocks_state.txt"), ["control_v", "extra_f"])
+    states = figures.read_named(os.path.join(blocks, "blocks_state.txt"), ["control_v", "extra_f"])
     noise_frequency, (spectrum,) = measure.read_wrdata(os.path.join(blocks, "blocks_noise_detector.txt"), 1)
     extra_frequency, (spectrum_extra,) = measure.read_wrdata(os.path.join(blocks, "blocks_noise_extra.txt"), 1)
     if not numpy.array_equal(noise_frequency, extra_frequency):

@@ -4,7 +4,7 @@ import numpy
 import pytest
 from scipy import signal
 
-from tahpixelcharge import measure, model, model_bench
+from tahpixelcharge import measure, model, model_bench, records
 
 ELECTRON = model.ELECTRON
 
@@ -181,6 +181,16 @@ def test_saturation_current_at_a_known_rise():
         model_bench.saturation_current(current, across * 0.1)
 
 
+def test_feedback_curve_takes_off_the_charging_currents():
+    time = numpy.linspace(0, 100e-6, 1001)
+    across = 0.01 + 2e3 * time
+    input_voltage = 1.0 + 10.0 * time
+    mf = 0.4e-9 * numpy.ones_like(time)
+    current = mf + 125e-15 * 10.0 + 6e-15 * 2e3
+    found, _ = model_bench.feedback_curve(time, current, across, input_voltage, 125e-15, 6e-15)
+    numpy.testing.assert_allclose(found, mf, rtol=1e-9)
+
+
 def test_buffer_pole_of_a_one_pole_response():
     frequency = numpy.geomspace(100, 1e10, 161)
     response = 0.85 / (1 + 1j * frequency / 26e6)
@@ -205,6 +215,14 @@ def test_agreement_is_a_distance_from_the_transistors():
     assert model_bench.agreement(100.0, 50.0) == pytest.approx(100.0)
     with pytest.raises(measure.MeasurementError):
         model_bench.agreement(0.0, 100.0)
+
+
+def test_missing_model_parameters_fail(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.model_parameters(str(tmp_path))
+    (tmp_path / "model_parameters.json").write_text('{"open_loop_gain": "x"}')
+    with pytest.raises(model.ModelError):
+        records.model_parameters(str(tmp_path))
 
 
 def test_garbled_block_run_fails(tmp_path):
