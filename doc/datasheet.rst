@@ -351,7 +351,11 @@ benches/model_buffer.sp), through the netlist that signoff simulates:
 The model's peak for 5618 e is within 1.4% of the transistors' at every corner. Its pulse
 peaks 5 to 13 ns later than the transistors' (79.0 against 68.5 ns at tt). The
 transistors' pulse also has a notch 40 to 100 ns after its peak that the model does not
-have (design notes, notch after the peak of a hit). The model's INL is below the transistors' (0.80 against 1.45% at tt) because it holds the
+have (design notes, notch after the peak of a hit). The model's Isat and the reset bench's MF discharge agree within 1% at tt and slow, but at
+fast Isat is 1.058 nA against 1.112 nA (model 50d6463, CI 18377d7). The reset bench takes
+the current from a DC sweep, the model from a 100 us ramp, and a trial ramp of 1 ms gave
+1.059 nA, so a node slower than 1 ms that only the DC sweep settles is the likely cause. It
+was not traced. The model's INL is below the transistors' (0.80 against 1.45% at tt) because it holds the
 buffer's curve but no large-signal change of the gain stage.
 
 Records too long for CI

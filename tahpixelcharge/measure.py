@@ -160,15 +160,24 @@ def phase_margin(frequency, loop):
     return frequency[k] * (frequency[k + 1] / frequency[k]) ** share, 180.0 - lag
 
 
-def peaking(frequency, magnitude):
-    """Peaking over the low-frequency level in dB, and the frequency where the response is 3 dB down."""
+def three_db_frequency(frequency, magnitude):
+    """First frequency where the response is 3 dB below its lowest-frequency level, interpolated in log."""
+    magnitude = numpy.asarray(magnitude, dtype=float)
     if magnitude.size < 3 or not numpy.all(magnitude > 0):
         raise MeasurementError("the response needs at least three positive points")
-    level = magnitude[0]
-    below = numpy.nonzero(magnitude < level / math.sqrt(2.0))[0]
+    level = math.log(magnitude[0] / math.sqrt(2.0))
+    below = numpy.nonzero(magnitude < magnitude[0] / math.sqrt(2.0))[0]
     if below.size == 0:
         raise MeasurementError("the response does not fall 3 dB within the sweep")
-    return 20.0 * math.log10(numpy.max(magnitude) / level), frequency[below[0]]
+    k = below[0]
+    share = (math.log(magnitude[k - 1]) - level) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share)
+
+
+def peaking(frequency, magnitude):
+    """Peaking over the low-frequency level in dB, and the frequency where the response is 3 dB down."""
+    bandwidth = three_db_frequency(frequency, magnitude)
+    return 20.0 * math.log10(numpy.max(magnitude) / magnitude[0]), bandwidth
 
 
 # SPREAD

@@ -4,12 +4,11 @@ from dataclasses import asdict, dataclass, fields
 import numpy
 from scipy import integrate, optimize, signal
 
-ELECTRON = 1.602176634e-19
-NOMINAL_HIT_E = 5618.0
-HIT_WIDTH = 30e-9
+from tahpixelcharge.figures import HIT_WIDTH
+from tahpixelcharge.measure import ELECTRON, LINEAR_RANGE_E, NOMINAL_HIT_E, MeasurementError, return_time
+
 HIT_EDGE = 1e-9
 HIT_WINDOW = 2e-6
-RETURN_FRACTION = 0.05
 NOISE_BAND_HZ = (1e3, 1e9)
 BENCH_DETECTOR = 100e-15
 
@@ -224,27 +223,34 @@ def hit_figures(p, charge_e=NOMINAL_HIT_E):
     height = -out[index]
     if height <= 0:
         raise ModelError("the model gives no falling pulse")
-    away = numpy.nonzero(numpy.abs(out) > RETURN_FRACTION * height)[0]
-    if away[-1] + 1 >= time.size:
-        raise ModelError("the model's pulse has not returned within %g s" % stop)
+    try:
+        back = return_time(time, out, 0.0, height, time[index], 0.0)
+    except MeasurementError as error:
+        raise ModelError("the model's pulse: %s" % error) from error
     return {
         "peak_mv": 1e3 * height,
         "gain_uv_per_e": 1e6 * height / charge_e,
         "core_peak_mv": -1e3 * core.min(),
         "peaking_ns": 1e9 * time[index],
-        "return_us": 1e6 * time[away[-1] + 1],
+        "return_us": 1e6 * back,
     }
 
 
 # NOISE
+def noise_gains(p, frequency):
+    """Squared gains to the output of series noise (Vout/en) and of parallel noise (Vout/I), buffer included."""
+    through_buffer = numpy.abs(_response(buffer(p), frequency)) ** 2
+    return (through_buffer * numpy.abs(_response(series_noise_gain(p), frequency)) ** 2,
+            through_buffer * numpy.abs(_response(transimpedance(p), frequency)) ** 2)
+
+
 def output_noise_density(p, frequency=None):
     """Output noise power density: series noise through Vout/en, parallel noise through Vout/I."""
     frequency = numpy.array(p.noise_frequency if frequency is None else frequency)
     series = numpy.interp(frequency, p.noise_frequency, p.series_noise)
     parallel = numpy.interp(frequency, p.noise_frequency, p.parallel_noise)
-    through_buffer = numpy.abs(_response(buffer(p), frequency)) ** 2
-    return frequency, through_buffer * (numpy.abs(_response(series_noise_gain(p), frequency)) ** 2 * series
-                                        + numpy.abs(_response(transimpedance(p), frequency)) ** 2 * parallel)
+    series_gain, parallel_gain = noise_gains(p, frequency)
+    return frequency, series_gain * series + parallel_gain * parallel
 
 
 def output_noise_rms(p, band=NOISE_BAND_HZ):
@@ -267,11 +273,7 @@ def noise_densities(p, frequency, spectrum, spectrum_extra, extra):
     densities that are not negative.
     """
     frequency = numpy.asarray(frequency, dtype=float)
-    rows = []
-    for system in (p, p.with_detector(BENCH_DETECTOR + extra)):
-        through_buffer = numpy.abs(_response(buffer(system), frequency)) ** 2
-        rows.append((through_buffer * numpy.abs(_response(series_noise_gain(system), frequency)) ** 2,
-                     through_buffer * numpy.abs(_response(transimpedance(system), frequency)) ** 2))
+    rows = [noise_gains(system, frequency) for system in (p, p.with_detector(BENCH_DETECTOR + extra))]
     series, parallel = [], []
     for k in range(frequency.size):
         matrix = numpy.array([[rows[0][0][k], rows[0][1][k]], [rows[1][0][k], rows[1][1][k]]])
@@ -284,7 +286,7 @@ def noise_densities(p, frequency, spectrum, spectrum_extra, extra):
 
 
 # LINEARITY
-def linearity_record(p, low=1000.0, high=20000.0, count=100):
-    charges = numpy.linspace(low, high, count)
+def linearity_record(p, span=LINEAR_RANGE_E, count=100):
+    charges = numpy.linspace(span[0], span[1], count)
     peaks = numpy.array([hit_figures(p, charge)["peak_mv"] * 1e-3 for charge in charges])
     return charges, peaks

@@ -96,15 +96,8 @@ def buffer_curve(source, output, rest, span=BUFFER_SPAN):
 
 
 def buffer_pole(frequency, response):
-    """Frequency where the buffer's gain is 3 dB below its low-frequency gain."""
-    magnitude = numpy.abs(response)
-    below = numpy.nonzero(magnitude < magnitude[0] / math.sqrt(2.0))[0]
-    if below.size == 0 or below[0] == 0:
-        raise measure.MeasurementError("the buffer does not fall 3 dB within the sweep")
-    k = below[0]
-    level = numpy.log(magnitude[0] / math.sqrt(2.0))
-    share = (numpy.log(magnitude[k - 1]) - level) / (numpy.log(magnitude[k - 1]) - numpy.log(magnitude[k]))
-    return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share)
+    """The buffer's single pole, where its gain is 3 dB below the low-frequency gain."""
+    return measure.three_db_frequency(frequency, numpy.abs(response))
 
 
 # BLOCK RUNS

@@ -2,8 +2,6 @@ import argparse
 import csv
 import math
 import os
-import re
-import subprocess
 import sys
 import time as clock
 
@@ -11,19 +9,16 @@ import numpy
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from tahpixelcharge import figures, measure
+from tahpixelcharge import figures, measure, records
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIG = "signoff/tahpixelcharge.toml"
-CORNERS = ("tt", "slow", "fast")
+ROOT = records.ROOT
+CORNERS = records.CORNERS
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 SIZE_IN = (6.0, 4.0)
 DPI = 100
 HIT_SPAN_NS = 2000.0
-BASELINE_WINDOW = (1.5e-6, 1.99e-6)
 CHARGE_AXIS_E = (0.0, 21000.0)
 NOISE_AXIS_HZ = (1e3, 1e9)
-NUMBER = r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?"
 
 
 class PlotError(Exception):
@@ -106,65 +101,29 @@ def sorted_sweep(path, record, axis):
 
 
 # HIT RUNS
-def hit_path(corner):
-    return os.path.join(ROOT, "build", "signoff", "tahpixelcharge.sim.hit", "spec", "hit", corner, "hit.txt")
-
-
-def judged_only(output, corner):
-    """The rows a `signoff sim` of the hit missed, or None if a run itself failed.
-
-    With --corner, signoff judges every row of the bench at that corner, also a row that
-    the limits keep to tt, so the slow hit exits 1 on hit_amplitude with sound figures.
-    Such an exit is accepted when every figure was printed as a number and every row was
-    measured.
-    """
-    figures_line = re.search(r"^hit %s: (.*)$" % re.escape(corner), output, re.M)
-    if figures_line is None:
-        return None
-    for item in figures_line.group(1).split(", "):
-        name, _, number = item.partition("=")
-        if not re.fullmatch(r"\w+", name) or not re.fullmatch(NUMBER, number):
-            return None
-    rows = re.findall(r"^row (\S+), ([^:]+): (.*)$", output, re.M)
-    if any(status.startswith("not measured") for _, status, _ in rows):
-        return None
-    return ["%s, %s" % (name, text) for name, status, text in rows if status.startswith("missed")]
-
-
 def run_hit(corner):
     """Out against time and the figures of one hit at `corner` on the extracted core."""
-    command = ["signoff", "sim", CONFIG, "hit", "--corner", corner]
     started = clock.time()
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise PlotError("%s failed: %s" % (" ".join(command), error)) from error
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        missed = judged_only(output, corner) if result.returncode == 1 else None
-        if not missed:
-            tail = output.strip().splitlines()[-5:]
-            raise PlotError("%s exited with %d:\n  %s" % (" ".join(command), result.returncode, "\n  ".join(tail)))
-        for row in missed:
-            print("note: the hit at %s misses row %s, and is plotted all the same" % (corner, row), file=sys.stderr)
+        _, folder, missed = records.signoff_sim("hit", corner)
+    except records.RecordError as error:
+        raise PlotError(str(error)) from error
+    for row in missed:
+        print("note: the hit at %s misses row %s, and is plotted all the same" % (corner, row), file=sys.stderr)
 
     # Every hit run empties the same folder, so the record is read before the next corner
     # starts. A record older than this run would be a stale one left by an earlier run.
-    path = hit_path(corner)
+    path = os.path.join(folder, "hit.txt")
     if not os.path.isfile(path) or os.path.getmtime(path) < started - 1.0:
-        raise PlotError("%s left no fresh %s" % (" ".join(command), shown(path)))
+        raise PlotError("the hit at %s left no fresh %s" % (corner, shown(path)))
     try:
         time, (out, _probe, _control, _core) = measure.read_wrdata(path, 4)
-        peak = figures.hit_figures(path)["peak_mv"]
-        inside = (time >= BASELINE_WINDOW[0]) & (time <= BASELINE_WINDOW[1])
-        if numpy.count_nonzero(inside) < 2:
-            raise measure.MeasurementError("no samples in the baseline window")
+        hit = figures.hit_figures(path)
     except measure.MeasurementError as error:
         raise PlotError("%s: %s" % (shown(path), error)) from error
-    baseline = numpy.mean(out[inside])
     shown_part = (time >= figures.HIT_START) & (time <= figures.HIT_START + 1e-9 * HIT_SPAN_NS)
     return {"time_ns": 1e9 * (time[shown_part] - figures.HIT_START),
-            "out_mv": 1e3 * (out[shown_part] - baseline), "peak_mv": peak}
+            "out_mv": 1e3 * (out[shown_part] - hit["baseline_v"]), "peak_mv": hit["peak_mv"]}
 
 
 # DRAWING

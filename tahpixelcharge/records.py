@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/tahpixelcharge.toml"
 CORNERS = ("tt", "slow", "fast")
 DETECTORS_FF = numpy.arange(50.0, 401.0, 25.0)
-RECORD_CHARGES = (1000.0, 20000.0, 100)
+RECORD_COUNT = 100
 
 
 class RecordError(Exception):
@@ -22,19 +22,43 @@ class RecordError(Exception):
 
 
 # RUNS
-def simulate(bench, corner):
-    """One bench at one corner through signoff; its printed figures and its run folder."""
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
-                            capture_output=True, text=True, timeout=3600)
+def run_folder(bench, corner):
+    return os.path.join(ROOT, "build", "signoff", "tahpixelcharge.sim.%s" % bench, "spec", bench, corner)
+
+
+def signoff_sim(bench, corner):
+    """One bench at one corner through signoff: its printed figures, its run folder and the rows it missed.
+
+    With --corner, signoff judges every row of the bench at that corner, also a row that the
+    limits keep to tt, so a missed row still gives a sound record. A run counts as failed
+    when it exits otherwise than 0 or 1, prints no figures, or leaves a row unmeasured.
+    """
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise RecordError("%s failed: %s" % (" ".join(command), error)) from error
     output = result.stdout + result.stderr
     match = re.search(r"^%s %s: (.*)$" % (re.escape(bench), re.escape(corner)), output, re.M)
-    if result.returncode != 0 or match is None or "=" not in match.group(1):
-        raise RecordError("%s at %s gave no figures: %s" % (bench, corner, output.strip().splitlines()[-1:]))
+    rows = re.findall(r"^row (\S+), ([^:]+): (.*)$", output, re.M)
+    unmeasured = [name for name, status, _ in rows if status.startswith("not measured")]
+    if result.returncode not in (0, 1) or match is None or unmeasured or (result.returncode == 1 and not rows):
+        raise RecordError("%s gave no sound figures: %s" % (" ".join(command), output.strip().splitlines()[-1:]))
     values = {}
     for item in match.group(1).split(", "):
         name, _, number = item.partition("=")
-        values[name.strip()] = float(number)
-    folder = os.path.join(ROOT, "build", "signoff", "tahpixelcharge.sim.%s" % bench, "spec", bench, corner)
+        try:
+            values[name.strip()] = float(number)
+        except ValueError as error:
+            raise RecordError("%s printed %r" % (" ".join(command), item)) from error
+    missed = ["%s, %s" % (name, text) for name, status, text in rows if status.startswith("missed")]
+    return values, run_folder(bench, corner), missed
+
+
+def simulate(bench, corner):
+    values, folder, missed = signoff_sim(bench, corner)
+    for row in missed:
+        print("note: %s at %s misses row %s" % (bench, corner, row), file=sys.stderr)
     return values, folder
 
 
@@ -141,13 +165,13 @@ def transistor_points(folder):
 
 
 def linearity_record(records):
-    charges = numpy.linspace(*RECORD_CHARGES)
+    charges = numpy.linspace(*measure.LINEAR_RANGE_E, RECORD_COUNT)
     model_peaks, points, summary, failures = {}, [], {}, []
     for corner in CORNERS:
         try:
             _, folder = simulate("model", corner)
             parameters = model_parameters(folder)
-            _, peaks = model.linearity_record(parameters, *RECORD_CHARGES)
+            _, peaks = model.linearity_record(parameters, count=RECORD_COUNT)
             model_peaks[corner] = 1e3 * peaks
             linearity, linearity_folder = simulate("linearity", corner)
             measured = transistor_points(linearity_folder)
