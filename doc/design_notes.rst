@@ -229,7 +229,8 @@ Two-pole fit too slow for the hit
 The first model fitted p1 and p2 to the measured open-loop gain with every point weighed
 alike. The gain stage's A has a bump near 180 kHz and falls slower than 1/f from 1 to 10
 MHz, and the fit traded the crossover for the low band. The model's pulse peaked at 93 ns
-against the transistors' 70 ns and its peak was 4.3% low at tt on the extracted core. We
+against the transistors' 70 ns and its peak was 4.3% low at tt on the extracted core (trial
+runs of the model bench with ``signoff sim`` before commit d625886). We
 now weigh each point by 1/abs(1 + T), the share by which an error in A moves the closed loop,
 and hold A0 at the 100 Hz value. The peak is then 1.1% low at tt.
 
@@ -237,8 +238,9 @@ Buffer gain at rest misjudged the hit
 -------------------------------------
 
 The buffer's small-signal gain is 0.83 at tt, but the follower's source sits near the
-supply at rest, so its slope is 0.71 above rest and 0.89 from 50 mV below. A model with
-the gain at rest read the buffer 3% low for a 5618 e hit. The model now takes the
+supply at rest, so its slope is 0.71 above rest and 0.89 from 50 mV below (a DC sweep of
+the buffer copy at tt in the same trial runs, extracted core). A model with the gain at
+rest read the buffer 3% low for a 5618 e hit. The model now takes the
 buffer's whole transfer curve from a ramped copy of the buffer, and a pole.
 
 DC sweeps stalled once MF saturated
@@ -247,7 +249,8 @@ DC sweeps stalled once MF saturated
 The model's block run first swept a DC test current through MF to 3 nA, as the reset bench
 does. Beyond MF's saturation csa_out rails, and every point then needed gmin and source
 stepping. At slow the sweep ran for over 20 minutes, and a DC sweep of the buffer copy took
-2 minutes for the same reason. Both are now slow transient ramps (100 us for MF, 20 us for
+2 minutes for the same reason (trial runs of the model bench at slow on the extracted core,
+before commit d625886). Both are now slow transient ramps (100 us for MF, 20 us for
 the buffer), and the model bench takes well under a minute at each corner. The ramp's
 charging of Cin and Cf is taken off MF's current.
 
@@ -256,7 +259,7 @@ Notch after the peak of a hit
 
 Every corner's pulse falls past its settled level and comes back within 40 to 100 ns of the
 peak (144.7 mV at csa_out at 60 ns, 125 mV at 100 ns, tt, extracted, with the buffer's
-source still at twelve P units). A probe run of the hit
+source still at twelve P units, at commit c0d476b). A probe run of the hit
 deck at tt with v(in), vbp, vcasn and MF's gate saved shows v(in) moving from -0.3 to +0.6 mV
 in that window, while vbp dips 2.4 mV and vcasn rises 1.4 mV with the output's swing. MF's
 gate moves only 2 mV, about 6% of its current. A millivolt at in is about 22 mV at csa_out,
