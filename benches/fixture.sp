@@ -50,7 +50,7 @@ xbias vdd 0 ibias vbn vcasn vbp csa_bias
 xcontrol vdd 0 fold vbn vbp ctl csa_control
 xgain vdd 0 gain_in csa_out fold vcasn vbp vsink csa_gain
 xfeedback vdd 0 feedback_in csa_out feedback_vsink vcasn vbp ctl csa_feedback
-xbuffer vdd 0 csa_out out vbp csa_buffer
+xbuffer vdd 0 csa_out out vbn csa_buffer
 cload out 0 1p
 cwire_in feedback_in 0 4.35f
 cwire_core_out csa_out 0 5.54f

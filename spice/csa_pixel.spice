@@ -1,6 +1,6 @@
 .subckt csa_pixel vdd vss in out ibias
-xcore vdd vss in csa_out fold vcasn vbp ctl csa_core
-xbuffer vdd vss csa_out out vbp csa_buffer
+xcore vdd vss in csa_out csa_out fold vcasn vbp ctl csa_core
+xbuffer vdd vss csa_out out vbn csa_buffer
 xbias vdd vss ibias vbn vcasn vbp csa_bias
 xcontrol vdd vss fold vbn vbp ctl csa_control
 
