@@ -10,7 +10,7 @@ C {devices/ipin.sym} 0 -360 0 0 {name=p3 lab=in}
 C {devices/opin.sym} 0 -340 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 0 -320 0 0 {name=p5 lab=vbn}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M1
-W=160
+W=320
 L=0.18
 nf=32
 mult=1
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 -230 0 0 {name=l1 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l3 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 sig_type=std_logic lab=out}
-T {follower in its own well, 0.18 long for gain, wide so it rests 0.13 V or more below vdd} 240 -250 0 0 0 0.2 0.2 {}
+T {follower in its own well, 0.18 long for gain, wide so out rests 0.16 V or more below vdd} 240 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MC
 W=160
 L=0.15
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 620 -230 0 0 {name=l5 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l8 sig_type=std_logic lab=drain}
-T {drain bootstrap, holds M1's drain a fixed step above in, so M1 sees no change of VDS} 640 -250 0 0 0 0.2 0.2 {}
+T {drain bootstrap, holds M1's drain a fixed step above in, so M1 sees no change of VDS} 640 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M2
 W=200
 L=1
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1020 -230 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l10 sig_type=std_logic lab=lbp}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l11 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {four diode copies, 4 uA, wide and in weak inversion to saturate near 0.1 V} 1040 -250 0 0 0 0.2 0.2 {}
+T {four diode copies, 4 uA, wide and in weak inversion to saturate near 0.08 V} 1040 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPD
 W=50
 L=1
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 1420 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l14 sig_type=std_logic lab=lbp}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l15 sig_type=std_logic lab=lbp}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {local gate line, 1 uA} 1440 -250 0 0 0 0.2 0.2 {}
+T {local gate line, 1 uA} 1440 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNB
 W=4
 L=2
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l17 sig_type=std_logic lab=lbp}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {copy of the reference unit, 1 uA} 240 -50 0 0 0 0.2 0.2 {}
+T {copy of the reference unit, 1 uA} 240 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MCP
 W=10
 L=10
@@ -122,4 +122,4 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l22 sig_type=std_logic lab=lbp}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {MOS capacitor on the local line} 640 -50 0 0 0 0.2 0.2 {}
+T {MOS capacitor on the local line} 640 -50 0 0 0.2 0.2 {}

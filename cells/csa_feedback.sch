@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 200 -770 0 0 {name=l2 sig_type=std_logic lab=out}
 T {feedback 5.5 fF, top plate on in} 240 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MF
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} 620 -830 0 0 {name=l3 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 620 -770 0 0 {name=l4 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l5 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l6 sig_type=std_logic lab=in}
-T {subthreshold reset, one unit, 1 um long so its gate sits high enough above vss for the tap} 640 -850 0 0 0.2 0.2 {}
+T {subthreshold reset, one unit, 0.5 um long so its gate sits 0.15 V or more above vss at the slow corner} 640 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -800 0 0 {name=MR1
 W=10
-L=0.18
+L=0.2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 180 -200 0 0 {name=l49 sig_type=std_logic lab=ctl}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MD1
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -221,10 +221,10 @@ C {devices/lab_pin.sym} 620 -230 0 0 {name=l51 sig_type=std_logic lab=rin}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l52 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l53 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l54 sig_type=std_logic lab=rin}
-T {twenty MF units, MF runs at a twentieth of the 11 nA tap} 640 -250 0 0 0.2 0.2 {}
+T {twenty MF units, MF runs at a twentieth of the 12.5 nA tap} 640 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MD2
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 980 -200 0 0 {name=l57 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l58 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MD3
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 1380 -200 0 0 {name=l61 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l62 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MD4
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -278,7 +278,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l65 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l66 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MD5
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l69 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l70 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MD6
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l73 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l74 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MD7
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l77 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l78 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MD8
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -350,7 +350,7 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l81 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l82 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MD9
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -368,7 +368,7 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l85 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l86 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MD10
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -386,7 +386,7 @@ C {devices/lab_pin.sym} 980 200 0 0 {name=l89 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l90 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MD11
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -404,7 +404,7 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l93 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l94 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MD12
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -422,7 +422,7 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l97 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l98 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MD13
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -440,7 +440,7 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=l101 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l102 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MD14
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -458,7 +458,7 @@ C {devices/lab_pin.sym} 980 400 0 0 {name=l105 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l106 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=MD15
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -476,7 +476,7 @@ C {devices/lab_pin.sym} 1380 400 0 0 {name=l109 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l110 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MD16
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -494,7 +494,7 @@ C {devices/lab_pin.sym} 180 600 0 0 {name=l113 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l114 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MD17
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -512,7 +512,7 @@ C {devices/lab_pin.sym} 580 600 0 0 {name=l117 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l118 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MD18
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -530,7 +530,7 @@ C {devices/lab_pin.sym} 980 600 0 0 {name=l121 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l122 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MD19
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -548,7 +548,7 @@ C {devices/lab_pin.sym} 1380 600 0 0 {name=l125 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l126 sig_type=std_logic lab=rin}
 C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MD20
 W=0.42
-L=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -582,7 +582,7 @@ C {devices/lab_pin.sym} 220 970 0 0 {name=l901 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l902 sig_type=std_logic lab=tp1}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l903 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l904 sig_type=std_logic lab=vdd}
-T {five P units in series, 200 nA} 240 950 0 0 0.2 0.2 {}
+T {four P units in series, 250 nA} 240 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MTP2
 W=4
 L=2
@@ -634,27 +634,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 970 0 0 {name=l913 sig_type=std_logic lab=tp3}
-C {devices/lab_pin.sym} 1420 1030 0 0 {name=l914 sig_type=std_logic lab=tp4}
+C {devices/lab_pin.sym} 1420 1030 0 0 {name=l914 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l915 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l916 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=MTP5
-W=4
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 970 0 0 {name=l917 sig_type=std_logic lab=tp4}
-C {devices/lab_pin.sym} 1820 1030 0 0 {name=l918 sig_type=std_logic lab=tapn}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l919 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1820 1000 0 0 {name=l920 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MTD
 W=8
 L=2
@@ -673,7 +655,7 @@ C {devices/lab_pin.sym} 220 1170 0 0 {name=l921 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 220 1230 0 0 {name=l922 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l923 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l924 sig_type=std_logic lab=vss}
-T {two N units as a diode at 200 nA, so the tap mirrors at 1:20} 240 1150 0 0 0.2 0.2 {}
+T {two N units as a diode at 250 nA, so the tap mirrors at 1:20} 240 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MTN1
 W=4
 L=2
@@ -692,7 +674,7 @@ C {devices/lab_pin.sym} 620 1170 0 0 {name=l925 sig_type=std_logic lab=vgf}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l926 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l927 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l928 sig_type=std_logic lab=vss}
-T {ten N units in series, 11 nA tap} 640 1150 0 0 0.2 0.2 {}
+T {ten N units in series, 12.5 nA tap} 640 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MTN2
 W=4
 L=2

@@ -14,7 +14,7 @@ C {devices/ipin.sym} 0 -860 0 0 {name=p8 lab=vbp}
 C {devices/opin.sym} 0 -840 0 0 {name=p9 lab=vsink}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=M1
 W=20
-L=0.18
+L=0.2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 220 -830 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -770 0 0 {name=l2 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 180 -800 0 0 {name=l3 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -800 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {wide, near weak inversion for gm at 9.5 uA; 0.18 long so in rests low enough for the follower's source to stay saturated} 240 -850 0 0 0.2 0.2 {}
+T {wide, near weak inversion for gm at 9.5 uA; 0.2 long so in rests low enough for the follower's source to stay saturated} 240 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=M0
 W=40
 L=8
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 620 -370 0 0 {name=l978 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l979 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l980 sig_type=std_logic lab=vss}
 T {one long N unit as a diode, M0 copies it ten times} 640 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l981 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l982 sig_type=std_logic lab=vss}
-T {200 fF on out puts the loop's crossover near 3 MHz, below the dip that the loaded follower's gate adds} 1040 -450 0 0 0.2 0.2 {}
+T {300 fF on out puts the loop's crossover near 2 MHz, below the phase that the follower's gate, lagging its 1 pF load, takes from the loop} 1040 -450 0 0 0.2 0.2 {}
