@@ -10,10 +10,10 @@ vbias bias 0 5
 .ends sensor
 
 * INJECTION
-* The injector delivers about 79% of its 1:100 share, so 3.7 uA for 30 ns is near 5618 e
+* The injector delivers about 93% of its 1:100 share, so 3.23 uA for 30 ns is near 5618 e
 * measured at tt. Every bench's nominal hit uses this drive, and the figures use the
 * measured charge.
-.param nominal_drive = 3.7u
+.param nominal_drive = 3.23u
 
 * The hold switch pulls the mirror gate to the supply between hits, so the mirror is off
 * within nanoseconds and stores no charge on its gate. Only the output device carries
@@ -43,7 +43,7 @@ xsensor in sensor
 * PIXEL FROM ITS BLOCKS
 * For benches that must reach inside csa_core: the gain stage input, the feedback input and
 * the replica's sink gate are separate ports. The core's wire loads are the totals of its
-* extraction (in 4.35 fF, out 5.54 fF, fold 16.7 fF, in to out 0.148 fF), and csa_pixel's own.
+* extraction (in 5.93 fF, out 40.9 fF, fold 55.1 fF, in to out 0.30 fF), and csa_pixel's own.
 .subckt pixel_blocks vdd gain_in feedback_in vsink feedback_vsink
 xreference vdd ibias reference
 xbias vdd 0 ibias vbn vcasn vbp csa_bias
@@ -52,10 +52,10 @@ xgain vdd 0 gain_in csa_out fold vcasn vbp vsink csa_gain
 xfeedback vdd 0 feedback_in csa_out feedback_vsink vcasn vbp ctl csa_feedback
 xbuffer vdd 0 csa_out out vbn csa_buffer
 cload out 0 1p
-cwire_in feedback_in 0 4.35f
-cwire_core_out csa_out 0 5.54f
-cwire_fold fold 0 16.7f
-cwire_couple feedback_in csa_out 0.148f
+cwire_in feedback_in 0 5.93f
+cwire_core_out csa_out 0 40.9f
+cwire_fold fold 0 55.1f
+cwire_couple feedback_in csa_out 0.30f
 cwire_csa_out csa_out 0 5f
 cwire_out out 0 10f
 .ends pixel_blocks

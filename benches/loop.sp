@@ -1,33 +1,43 @@
-loop: loop gain of the CSA broken at the input device gate
+loop: loop gain of the closed pixel at the core output, by double injection
 .include benches/fixture.sp
-
-* LEAVES OF THE CORE
-* The loop is opened between the core's two leaves, so this bench runs on their schematics
-* while the other benches run on the extracted core.
-.include build/netlist/csa_gain.spice
-.include build/netlist/csa_feedback.spice
+.include spice/csa_core.spice
 
 vdd vdd 0 {vdd}
 vinj vinj 0 {vdd}
-xblocks vdd gate in vsink vsink pixel_blocks
+
+* PIXEL OPENED ABOVE THE CORE
+* csa_pixel's own wiring, with the probe between the gain stage's side of the output
+* (return) and the side that feeds Cf, MF and the buffer (forward).
+xreference vdd ibias reference
+xcore vdd 0 in return forward fold vcasn vbp ctl csa_core
+xbuffer vdd 0 forward out vbn csa_buffer
+xbias vdd 0 ibias vbn vcasn vbp csa_bias
+xcontrol vdd 0 fold vbn vbp ctl csa_control
+cwire_csa_out forward 0 5f
+cwire_out out 0 10f
+cload out 0 1p
 xsensor in sensor
 xinjector vinj in drive 0 injector
+idrive drive 0 0
 
-* BREAK
-* The inductor closes the loop at DC only. A copy of M1 at its bias keeps the gate load on in.
-lbreak in gate 1e6
-cinject inject gate 1
-vinject inject 0 dc 0 ac 1
-xgate_load gate_load_drain in vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-vgate_load gate_load_drain 0 0.22
+* PROBE
+vprobe forward return dc 0 ac 1
+iprobe 0 forward dc 0 ac 0
 
 .control
-ac dec 100 1k 10g
-let loop = -v(in) / v(gate)
-let loop_real = real(loop)
-let loop_imag = imag(loop)
-wrdata loop.txt loop_real loop_imag
+save v(return) v(forward) i(vprobe)
+ac dec 50 1k 1g
+let return_real = real(v(return))
+let return_imag = imag(v(return))
+let forward_real = real(v(forward))
+let forward_imag = imag(v(forward))
+wrdata loop_voltage.txt return_real return_imag forward_real forward_imag
+
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 50 1k 1g
+let probe_real = real(i(vprobe))
+let probe_imag = imag(i(vprobe))
+wrdata loop_current.txt probe_real probe_imag
 .endc
 .end

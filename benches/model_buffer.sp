@@ -11,9 +11,10 @@ vprobe probe in 0
 idrive drive 0 0
 
 * BUFFER ALONE
-* A copy of the buffer on the pixel's own vbp, with the pixel's output load, takes its
-* input from a source, so its curve covers the whole swing of a hit.
-xbuffer_alone vdd 0 buffer_in buffer_out xbench.xpixel.vbp csa_buffer
+* A copy of the buffer on the pixel's own vbn, with the pixel's output load, takes its
+* input from a source, so its curve covers the whole swing of a hit. The copy derives its
+* own local bias line from vbn, as the pixel's buffer does.
+xbuffer_alone vdd 0 buffer_in buffer_out xbench.xpixel.vbn csa_buffer
 vbuffer_in buffer_in 0 dc 0.9 pwl(0 0.9 20u 0.9)
 cbuffer_load buffer_out 0 1.01p
 

@@ -11,7 +11,7 @@ xbench vdd in out sensed_pixel
 * The drive is set so the measured charge is near 20000 e at the typical corner.
 xinjector vinj probe drive hold injector
 vprobe probe in 0
-ipulse drive 0 pulse(0 12u 2u 1n 1n 29n 1)
+ipulse drive 0 pulse(0 10.4u 2u 1n 1n 29n 1)
 vhold hold 0 pulse(0 {vdd} 1.99u 1n 1n 42n 1)
 
 .option method=gear

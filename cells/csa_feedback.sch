@@ -12,10 +12,10 @@ C {devices/ipin.sym} 0 -920 0 0 {name=p5 lab=vsink}
 C {devices/ipin.sym} 0 -900 0 0 {name=p6 lab=vcasn}
 C {devices/ipin.sym} 0 -880 0 0 {name=p7 lab=vbp}
 C {devices/ipin.sym} 0 -860 0 0 {name=p8 lab=ctl}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -800 0 0 {name=CF model=cap_mim_m3_1 W=1.51 L=1.51 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -800 0 0 {name=CF model=cap_mim_m3_1 W=1.45 L=1.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -830 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 200 -770 0 0 {name=l2 sig_type=std_logic lab=out}
-T {feedback 5.5 fF, top plate on in} 240 -850 0 0 0.2 0.2 {}
+T {feedback 5.1 fF, 5.4 fF with the drawn coupling from in to the feedback side} 240 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MF
 W=0.42
 L=0.5

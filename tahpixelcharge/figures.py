@@ -39,7 +39,7 @@ def hit_figures(path, start=HIT_START):
 
 
 # LINEARITY
-LINEARITY_STARTS = [2e-6 + 12e-6 * k for k in range(9)]
+LINEARITY_STARTS = [2e-6 + 12e-6 * k for k in range(11)]
 
 
 def linearity_figures(path, starts=LINEARITY_STARTS):
@@ -52,6 +52,7 @@ def linearity_figures(path, starts=LINEARITY_STARTS):
     low, high = measure.bracketing_hits(charges)
     return {
         "inl_pct": inl,
+        "small_hit_gain_pct": measure.small_hit_gain_percent(charges, peaks),
         "charge_low_e": low,
         "charge_high_e": high,
         "peak_high_mv": 1e3 * peaks[charges.index(high)],
@@ -161,10 +162,15 @@ def startup_figures(path, tolerance=5e-3):
 
 
 # LOOP
-def loop_figures(path):
-    frequency, (real, imaginary) = measure.read_wrdata(path, 2)
-    crossover, margin = measure.phase_margin(frequency, real + 1j * imaginary)
-    return {"phase_margin_deg": margin, "crossover_mhz": crossover * 1e-6}
+def loop_figures(voltage_path, current_path):
+    frequency, (return_real, return_imag, forward_real, forward_imag) = measure.read_wrdata(voltage_path, 4)
+    frequency_again, (probe_real, probe_imag) = measure.read_wrdata(current_path, 2)
+    if not numpy.array_equal(frequency, frequency_again):
+        raise measure.MeasurementError("the two injections were run on different frequencies")
+    loop = measure.double_injection_loop(return_real + 1j * return_imag, forward_real + 1j * forward_imag,
+                                         probe_real + 1j * probe_imag)
+    crossover, margin = measure.phase_margin(frequency, loop)
+    return {"phase_margin_deg": margin, "crossover_mhz": crossover * 1e-6, "loop_gain_db": 20 * numpy.log10(abs(loop[0]))}
 
 
 # REPLICA
@@ -180,7 +186,7 @@ BENCHES = {
     "noise": (noise_figures, "noise_hit.txt"),
     "recovery": (recovery_figures, "recovery.txt"),
     "startup": (startup_figures, "startup.txt"),
-    "loop": (loop_figures, "loop.txt"),
+    "loop": (loop_figures, "loop_voltage.txt", "loop_current.txt"),
     "replica": (replica_figures, "replica.txt"),
 }
 
@@ -188,9 +194,9 @@ BENCHES = {
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.exit("usage: python3 -m tahpixelcharge.figures %s" % "|".join(BENCHES))
-    figures, name = BENCHES[argv[1]]
+    figures, *names = BENCHES[argv[1]]
     try:
-        values = figures(_run_file(name))
+        values = figures(*[_run_file(name) for name in names])
     except measure.MeasurementError as error:
         sys.exit("measurement failed: %s" % error)
     for name, value in values.items():

@@ -11,6 +11,10 @@ from tahpixelcharge import figures, measure, model, simulate
 
 SATURATION_ACROSS = 0.3
 BUFFER_SPAN = (-0.8, 0.02)
+EXTRA_DETECTOR = 100e-15
+FIT_PERIOD = 20e-6
+FIT_POINTS = 40000
+FIT_WINDOW = 1.5e-6
 
 
 # READING
@@ -20,35 +24,71 @@ def read_ac(path):
     return frequency, gain, admittance, buffer
 
 
-# OPEN LOOP
-def fit_open_loop(frequency, gain, feedback_share, lowest_loop=0.1):
-    """A0, p1 and p2 of the two-pole gain: A0 at the lowest frequency, the poles fitted to the measured A.
+# CLOSED LOOP
+def closed_loop(frequency, gain, input_capacitance, feedback_capacitance, feedback_conductance):
+    """Vout/I = -A / (s Cin + (1 + A)(s Cf + gf))"""
+    s = 2j * math.pi * frequency
+    return -gain / (s * input_capacitance + (1 + gain) * (s * feedback_capacitance + feedback_conductance))
 
-    An error in A moves the closed loop by that error over |1 + T|, T = A Cf/(Cin + Cf) the
-    loop gain, so each point of the fit in log magnitude and phase is weighed by 1/|1 + T|.
-    The fit stops where T falls below `lowest_loop`.
+
+def even_frequencies(period=FIT_PERIOD, points=FIT_POINTS):
+    return numpy.arange(1, points) / period
+
+
+def interpolate_response(frequency, response, grid):
+    """A response known on a logarithmic grid, interpolated in log magnitude and phase over log frequency."""
+    if frequency[0] > grid[0] or frequency[-1] < grid[-1]:
+        raise measure.MeasurementError("the AC run does not cover %g to %g Hz" % (grid[0], grid[-1]))
+    logs = numpy.log(grid)
+    magnitude = numpy.interp(logs, numpy.log(frequency), numpy.log(numpy.abs(response)))
+    phase = numpy.interp(logs, numpy.log(frequency), numpy.unwrap(numpy.angle(response)))
+    return numpy.exp(magnitude + 1j * phase)
+
+
+def pulse_response(grid, transimpedance, width=figures.HIT_WIDTH, window=FIT_WINDOW):
+    """Output for 1 C spread evenly over `width`, from a transimpedance on the grid of even_frequencies.
+
+    The response repeats every period, so the period must be long against the pulse's decay.
+    """
+    period = 1.0 / grid[0]
+    spectrum = transimpedance * numpy.sinc(grid * width) * numpy.exp(-1j * math.pi * grid * width)
+    samples = 2 * grid.size
+    voltage = numpy.fft.irfft(numpy.concatenate([[spectrum[0].real], spectrum]), samples) * samples / period
+    return voltage[:int(window * samples / period)]
+
+
+def fit_loop(frequency, gain, admittance, cin, cf, gf, extras=(0.0, EXTRA_DETECTOR)):
+    """A0 at the lowest frequency, then p1, p2 and Cin fitted to the transistors' pulse on every detector.
+
+    A and Y give the transistors' closed loop, -A/(Y + s Cx), for any extra capacitance Cx at in.
+    Two poles cannot follow A everywhere (it also bends below 100 kHz), and the Cin of the admittance
+    fit only shows above 10 MHz. Fitted to A and Y alone, the model's peak did not move with the
+    detector as the transistors' does, so p1, p2 and Cin are fitted to the closed loop's pulse on
+    the bench's detector and on a larger one, and `cin` only starts the fit.
     """
     a0 = float(numpy.abs(gain[0]))
-    loop = gain * feedback_share
-    used = numpy.abs(loop) >= lowest_loop
-    if numpy.count_nonzero(used) < 6 or numpy.abs(loop[0]) <= 1.0:
-        raise measure.MeasurementError("the loop gain does not exceed 1, or has fewer than six points above %g"
-                                       % lowest_loop)
-    f, measured, weight = frequency[used], numpy.log(gain[used]), 1.0 / numpy.abs(1.0 + loop[used])
-    crossover = f[numpy.argmin(numpy.abs(numpy.abs(loop[used]) - 1.0))]
-    start = numpy.log([crossover / (feedback_share * a0), 3 * crossover])
+    share = cf / (cin + max(extras) + cf)
+    if not a0 * share > 1.0:
+        raise measure.MeasurementError("the loop gain does not exceed 1 on the largest detector")
+    grid = even_frequencies()
+    measured_gain = interpolate_response(frequency, gain, grid)
+    measured_admittance = interpolate_response(frequency, admittance, grid)
+    s = 2j * math.pi * grid
+    targets = [pulse_response(grid, -measured_gain / (measured_admittance + s * extra)) for extra in extras]
 
     def error(logs):
-        p1, p2 = numpy.exp(logs)
-        s = 1j * f
-        difference = weight * (numpy.log(a0 / ((1 + s / p1) * (1 + s / p2))) - measured)
-        return numpy.concatenate([difference.real, difference.imag])
+        p1, p2, input_capacitance = numpy.exp(logs)
+        fitted = a0 / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
+        return numpy.concatenate([
+            (pulse_response(grid, closed_loop(grid, fitted, input_capacitance + extra, cf, gf)) - target)
+            / numpy.abs(target).max() for extra, target in zip(extras, targets)])
 
-    result = optimize.least_squares(error, start)
+    crossover = grid[numpy.argmin(numpy.abs(numpy.abs(measured_gain) * share - 1.0))]
+    result = optimize.least_squares(error, numpy.log([crossover / (share * a0), 3 * crossover, cin]))
     if not result.success:
-        raise measure.MeasurementError("the open-loop fit failed: %s" % result.message)
-    first, second = sorted(numpy.exp(result.x))
-    return a0, float(first), float(second)
+        raise measure.MeasurementError("the loop fit failed: %s" % result.message)
+    first, second = sorted(numpy.exp(result.x[:2]))
+    return a0, float(first), float(second), float(numpy.exp(result.x[2]))
 
 
 # INPUT AND FEEDBACK
@@ -119,7 +159,7 @@ def parameters_from_runs(blocks, buffer_folder):
     (cin, cf, gf), _ = fit_input(frequency, gain, admittance)
     if not (cin > 0 and cf > 0 and gf > 0):
         raise measure.MeasurementError("the input fit gives Cin %.3g, Cf %.3g, gf %.3g" % (cin, cf, gf))
-    a0, p1, p2 = fit_open_loop(frequency, gain, cf / (cin + cf))
+    a0, p1, p2, cin = fit_loop(frequency, gain, admittance, cin, cf, gf)
 
     time, (current, across, input_voltage) = measure.read_wrdata(os.path.join(blocks, "blocks_feedback.txt"), 3)
     saturation = saturation_current(*feedback_curve(time, current, across, input_voltage, cin, cf))
@@ -153,22 +193,39 @@ def agreement(model_peak, transistor_peak):
     return 100.0 * abs(model_peak - transistor_peak) / transistor_peak
 
 
+def nominal_peak(parameters, charge_e):
+    """The model's hit of the transistors' measured charge, scaled to 5618 e as the hit bench scales its own."""
+    hit = model.hit_figures(parameters, charge_e)
+    return dict(hit, peak_mv=hit["peak_mv"] * measure.NOMINAL_HIT_E / charge_e)
+
+
 def model_figures(header, netlist, supply):
     transistors = simulate.hit("transistor_hit", header, netlist)
+    larger = simulate.hit("transistor_hit_200f", header, netlist,
+                          "cdetector_extra in 0 %g\n" % EXTRA_DETECTOR)
     state = "active" if simulate.is_active(transistors["control_end_v"]) else "idle"
+    if simulate.is_active(larger["control_end_v"]) != (state == "active"):
+        raise simulate.SimulationError("the two transistor hits end with the control in different states")
     blocks, buffer_folder = run_blocks(header, netlist, state, supply)
     parameters = parameters_from_runs(blocks, buffer_folder)
     with open(os.path.join(os.environ["SIGNOFF_DIR"], "model_parameters.json"), "w") as handle:
         json.dump(parameters.to_dict(), handle, indent=1)
-    hit = model.hit_figures(parameters)
+    hit = nominal_peak(parameters, transistors["charge_e"])
+    hit_200f = nominal_peak(parameters.with_detector(model.BENCH_DETECTOR + EXTRA_DETECTOR), larger["charge_e"])
     return {
         "peak_error_pct": agreement(hit["peak_mv"], transistors["peak_mv"]),
+        "peak_error_200f_pct": agreement(hit_200f["peak_mv"], larger["peak_mv"]),
         "peak_difference_pct": 100.0 * (hit["peak_mv"] / transistors["peak_mv"] - 1.0),
+        "peak_difference_200f_pct": 100.0 * (hit_200f["peak_mv"] / larger["peak_mv"] - 1.0),
         "model_peak_mv": hit["peak_mv"],
         "transistor_peak_mv": transistors["peak_mv"],
+        "model_peak_200f_mv": hit_200f["peak_mv"],
+        "transistor_peak_200f_mv": larger["peak_mv"],
         "transistor_charge_e": transistors["charge_e"],
         "model_peaking_ns": hit["peaking_ns"],
         "transistor_peaking_ns": transistors["peaking_ns"],
+        "model_peaking_200f_ns": hit_200f["peaking_ns"],
+        "transistor_peaking_200f_ns": larger["peaking_ns"],
         "model_return_us": hit["return_us"],
         "transistor_return_us": transistors["return_us"],
         "model_enc_e": model.enc_electrons(parameters),
@@ -177,7 +234,7 @@ def model_figures(header, netlist, supply):
         "first_pole_khz": 1e-3 * parameters.first_pole_hz,
         "second_pole_mhz": 1e-6 * parameters.second_pole_hz,
         "input_capacitance_ff": 1e15 * parameters.input_capacitance,
-        "feedback_capacitance_ff": 1e15 * parameters.feedback_capacitance,
+        "cf_fitted_ff": 1e15 * parameters.feedback_capacitance,
         "feedback_conductance_ns": 1e9 * parameters.feedback_conductance,
         "feedback_saturation_na": 1e9 * parameters.feedback_saturation,
         "buffer_gain": parameters.buffer_gain,

@@ -1,3 +1,5 @@
+import math
+
 import numpy
 import pytest
 
@@ -125,7 +127,7 @@ def test_hit_peak_scales_to_the_nominal_charge(tmp_path):
 # LINEARITY
 def write_linearity(folder, charges, gain=24e-6):
     step = 2e-9
-    time = numpy.arange(int(110e-6 / step)) * step
+    time = numpy.arange(int((figures.LINEARITY_STARTS[-1] + 11e-6) / step)) * step
     current = numpy.zeros_like(time)
     out = numpy.full_like(time, 1.6)
     for start, charge in zip(figures.LINEARITY_STARTS, charges):
@@ -138,17 +140,58 @@ def write_linearity(folder, charges, gain=24e-6):
     return folder / "linearity.txt"
 
 
-@pytest.mark.parametrize("charges", [[200, 1500, 3000, 5000, 8000, 12000, 16000, 21000, 24000],
-                                     [24000, 1500, 21000, 5000, 200, 12000, 16000, 3000, 8000]])
+@pytest.mark.parametrize("charges", [[200, 600, 1500, 3000, 5000, 6500, 8000, 12000, 16000, 21000, 24000],
+                                     [24000, 1500, 21000, 5000, 600, 12000, 16000, 3000, 8000, 200, 6500]])
 def test_linearity_reports_the_bracketing_hits(tmp_path, charges):
     values = figures.linearity_figures(str(write_linearity(tmp_path, charges)))
-    assert values["charge_low_e"] == pytest.approx(200.0, rel=0.01)
+    assert values["charge_low_e"] == pytest.approx(600.0, rel=0.01)
+    assert values["small_hit_gain_pct"] == pytest.approx(0.0, abs=0.5)
     assert values["charge_high_e"] == pytest.approx(21000.0, rel=0.01)
     assert values["peak_high_mv"] == pytest.approx(24e-3 * 21000.0, rel=0.01)
     assert values["inl_pct"] < 0.5
 
 
 def test_linearity_without_a_hit_beyond_20000_e_fails(tmp_path):
-    path = write_linearity(tmp_path, [200, 1500, 3000, 5000, 8000, 12000, 14000, 16000, 19000])
+    path = write_linearity(tmp_path, [200, 600, 1500, 3000, 5000, 6500, 8000, 12000, 14000, 16000, 19000])
     with pytest.raises(measure.MeasurementError, match="largest hit is 19"):
         figures.linearity_figures(str(path))
+
+
+# LOOP
+def write_pairs(path, frequency, columns):
+    table = [frequency if k % 2 == 0 else columns[k // 2] for k in range(2 * len(columns))]
+    numpy.savetxt(path, numpy.column_stack(table))
+
+
+def write_loop(folder, frequency, frequency_current=None):
+    from test_measure import broken_loop
+    returned, forward, probe, exact = broken_loop(frequency)
+    voltage = folder / "loop_voltage.txt"
+    current = folder / "loop_current.txt"
+    write_pairs(voltage, frequency, [returned.real, returned.imag, forward.real, forward.imag])
+    other = frequency if frequency_current is None else frequency_current
+    write_pairs(current, other, [probe.real, probe.imag])
+    return str(voltage), str(current), exact
+
+
+def test_loop_figures_from_two_injections(tmp_path):
+    frequency = numpy.logspace(3, 9, 601)
+    voltage, current, exact = write_loop(tmp_path, frequency)
+    values = figures.loop_figures(voltage, current)
+    _, expected = measure.phase_margin(frequency, exact)
+    assert values["phase_margin_deg"] == pytest.approx(expected, abs=0.1)
+    assert values["loop_gain_db"] == pytest.approx(20 * math.log10(abs(exact[0])), abs=0.01)
+
+
+def test_loop_figures_refuse_runs_on_other_frequencies(tmp_path):
+    frequency = numpy.logspace(3, 9, 601)
+    voltage, current, _ = write_loop(tmp_path, frequency, frequency * 1.01)
+    with pytest.raises(measure.MeasurementError):
+        figures.loop_figures(voltage, current)
+
+
+def test_loop_figures_refuse_a_missing_current_run(tmp_path):
+    voltage, current, _ = write_loop(tmp_path, numpy.logspace(3, 9, 61))
+    (tmp_path / "loop_current.txt").unlink()
+    with pytest.raises(measure.MeasurementError):
+        figures.loop_figures(voltage, current)

@@ -165,6 +165,35 @@ def test_inl_needs_three_pairs():
         measure.inl_percent([1000, 2000], [0.1, 0.2])
 
 
+def test_gain_at_interpolates_between_the_two_hits_around_it():
+    charges = [500.0, 2000.0, 5000.0, 8000.0]
+    peaks = [charge * gain for charge, gain in zip(charges, [10e-6, 16e-6, 20e-6, 21e-6])]
+    assert measure.gain_at(charges, peaks, 1000.0) == pytest.approx(12e-6)
+    assert measure.gain_at(charges, peaks, 5618.0) == pytest.approx(20e-6 + 618.0 / 3000.0 * 1e-6)
+    assert measure.gain_at(charges, peaks, 5000.0) == pytest.approx(20e-6)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 1, 0, 2]])
+def test_small_hit_gain_is_negative_when_small_hits_lose(order):
+    charges = numpy.array([500.0, 1500.0, 5618.0, 20500.0])[order]
+    gains = numpy.array([16e-6, 18e-6, 20e-6, 20e-6])[order]
+    # At 1000 e the gain is 17 uV/e, 15% below the 20 uV/e of the nominal hit.
+    assert measure.small_hit_gain_percent(charges, charges * gains) == pytest.approx(-15.0)
+
+
+@pytest.mark.parametrize("charges", [[300.0, 1500.0, 5618.0], [800.0, 2500.0, 5618.0]])
+def test_gain_at_refuses_hits_far_from_the_charge(charges):
+    charges = numpy.array(charges)
+    with pytest.raises(measure.MeasurementError):
+        measure.gain_at(charges, charges * 20e-6, 1000.0)
+
+
+def test_small_hit_gain_needs_a_hit_below_the_small_end():
+    charges = numpy.array([1200.0, 5618.0, 20500.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.small_hit_gain_percent(charges, charges * 20e-6)
+
+
 # NOISE
 def test_enc_is_noise_over_gain():
     assert measure.enc_electrons(2.0e-3, 20e-6) == pytest.approx(100.0)
@@ -214,6 +243,46 @@ def test_phase_margin_fails_without_a_crossing():
     frequency = numpy.logspace(3, 6, 31)
     with pytest.raises(measure.MeasurementError):
         measure.phase_margin(frequency, one_pole_loop(0.5, 1e4, 1e8, frequency))
+
+
+def broken_loop(frequency, gain=1000.0, pole=1e4, output_resistance=1e5, load_capacitance=1e-12):
+    """The two injections at a break whose return side is a source of -G V with output resistance
+    Z1 and whose forward side is a capacitive load Z2. The loop gain is G Z2 / (Z1 + Z2)."""
+    s = 2j * math.pi * frequency
+    g = gain / (1 + 1j * frequency / pole)
+    z1 = output_resistance
+    z2 = 1.0 / (s * load_capacitance)
+    forward = 1.0 / (1.0 + g + z1 / z2)
+    returned = forward - 1.0
+    node = 1.0 / (1.0 / z2 + (1.0 + g) / z1)
+    probe = node * (1.0 + g) / z1
+    return returned, forward, probe, g * z2 / (z1 + z2)
+
+
+def test_double_injection_gives_the_loaded_loop_gain():
+    frequency = numpy.logspace(3, 9, 61)
+    returned, forward, probe, exact = broken_loop(frequency)
+    loop = measure.double_injection_loop(returned, forward, probe)
+    assert numpy.allclose(loop, exact, rtol=1e-9)
+    # The voltage injection alone reads the unloaded gain, off by the divider.
+    voltage_only = -returned / forward
+    assert abs(voltage_only[-1] / exact[-1]) > 2
+
+
+def test_double_injection_margin_of_a_loaded_loop():
+    frequency = numpy.logspace(3, 9, 601)
+    returned, forward, probe, exact = broken_loop(frequency)
+    _, margin = measure.phase_margin(frequency, measure.double_injection_loop(returned, forward, probe))
+    _, expected = measure.phase_margin(frequency, exact)
+    assert margin == pytest.approx(expected, abs=0.1)
+    assert 20 < margin < 80
+
+
+def test_double_injection_refuses_unequal_runs():
+    frequency = numpy.logspace(3, 9, 61)
+    returned, forward, probe, _ = broken_loop(frequency)
+    with pytest.raises(measure.MeasurementError):
+        measure.double_injection_loop(returned, forward, probe[:-1])
 
 
 def second_order(frequency, corner, damping):

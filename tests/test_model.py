@@ -153,14 +153,44 @@ def test_parameters_survive_a_round_trip():
 
 
 # FITS OF THE BLOCK RUNS
-def test_open_loop_fit_recovers_two_poles():
-    frequency = numpy.geomspace(100, 1e10, 161)
-    s = 1j * frequency
-    gain = 700 / ((1 + s / 3e5) * (1 + s / 25e6))
-    a0, p1, p2 = model_bench.fit_open_loop(frequency, gain, 0.05)
-    assert a0 == pytest.approx(700, rel=1e-6)
-    assert p1 == pytest.approx(3e5, rel=1e-3)
-    assert p2 == pytest.approx(25e6, rel=1e-3)
+def two_pole_pixel(frequency, a0=1200.0, p1=50e3, p2=6e6, cin=140e-15, cf=5.8e-15, gf=16e-9):
+    s = 2j * math.pi * frequency
+    gain = a0 / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
+    return gain, s * cin + (1 + gain) * (s * cf + gf)
+
+
+def test_loop_fit_recovers_two_poles_and_cin():
+    frequency = numpy.geomspace(100, 1e10, 401)
+    gain, admittance = two_pole_pixel(frequency)
+    a0, p1, p2, cin = model_bench.fit_loop(frequency, gain, admittance, 110e-15, 5.8e-15, 16e-9)
+    assert a0 == pytest.approx(1200, rel=1e-3)
+    assert p1 == pytest.approx(50e3, rel=0.01)
+    assert p2 == pytest.approx(6e6, rel=0.01)
+    assert cin == pytest.approx(140e-15, rel=0.01)
+
+
+def test_loop_fit_needs_a_loop_gain_and_a_wide_run():
+    frequency = numpy.geomspace(100, 1e10, 401)
+    gain, admittance = two_pole_pixel(frequency, a0=20.0)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fit_loop(frequency, gain, admittance, 140e-15, 5.8e-15, 16e-9)
+    narrow = frequency <= 1e8
+    gain, admittance = two_pole_pixel(frequency[narrow])
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fit_loop(frequency[narrow], gain, admittance, 140e-15, 5.8e-15, 16e-9)
+
+
+def test_pulse_response_of_one_pole():
+    """R/(1 + s tau) on 1 C over 30 ns: R/w (1 - exp(-t/tau)), then R/w (1 - exp(-w/tau)) exp(-(t - w)/tau)."""
+    resistance, tau, width = 1e12, 100e-9, 30e-9
+    grid = model_bench.even_frequencies()
+    voltage = model_bench.pulse_response(grid, resistance / (1 + 2j * math.pi * grid * tau), width)
+    step = 1.0 / grid[0] / (2 * grid.size)
+    time = numpy.arange(voltage.size) * step
+    expected = numpy.where(time < width, 1 - numpy.exp(-time / tau),
+                           (1 - math.exp(-width / tau)) * numpy.exp(-(time - width) / tau)) * resistance / width
+    assert numpy.max(numpy.abs(voltage - expected)) < 0.01 * expected.max()
+    assert time[numpy.argmax(voltage)] == pytest.approx(width, abs=2e-9)
 
 
 def test_input_fit_recovers_cin_cf_and_gf():
@@ -207,6 +237,19 @@ def test_buffer_curve_is_taken_from_rest():
     numpy.testing.assert_allclose(curve_out, 0.85 * curve_in, atol=1e-12)
     with pytest.raises(measure.MeasurementError):
         model_bench.buffer_curve(source, output, 1.0)
+
+
+def test_nominal_peak_scales_the_measured_charge():
+    linear = parameters(open_loop_gain=1e5, feedback_conductance=30e-9, feedback_saturation=1e-6, second_pole_hz=300e6,
+                        buffer_pole_hz=300e6, buffer_output=(-1.8, 0.9))
+    nominal = model.hit_figures(linear)["peak_mv"]
+    assert model_bench.nominal_peak(linear, 2 * 5618.0)["peak_mv"] == pytest.approx(nominal, rel=0.01)
+    assert model_bench.nominal_peak(linear, 0.5 * 5618.0)["peak_mv"] == pytest.approx(nominal, rel=0.01)
+    # A saturated MF takes the same charge from every hit, so a larger hit loses a smaller share.
+    saturated = parameters(open_loop_gain=1e5, feedback_conductance=1e-6, feedback_saturation=1e-9,
+                           second_pole_hz=300e6, buffer_pole_hz=300e6, buffer_output=(-1.8, 0.9))
+    small, large = (model_bench.nominal_peak(saturated, charge)["peak_mv"] for charge in (3000.0, 6000.0))
+    assert small < large
 
 
 def test_agreement_is_a_distance_from_the_transistors():

@@ -5,9 +5,10 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
 * BIAS STAND-IN
-iref vbp 0 1u
-rref vbp 0 100meg
-xp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The reference unit of csa_bias as a diode at 1 uA.
+iref vddb vbn 1u
+rref vddb vbn 100meg
+xn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CSA OUTPUT STAND-IN
 * A copy of the input device at 8 uA holds in at vdd - VSG(M1) at each corner. Its
@@ -16,28 +17,30 @@ xp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 * 30 to 150 mV over a diode connection. The hit is a source in series with it.
 iin drain 0 8u
 rin drain 0 100meg
-xin drain rest vddb vddb sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xin drain rest vddb vddb sky130_fd_pr__pfet_01v8 L=0.2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 vshift rest drain 0.9
 vsig in rest dc 0 ac 1 pulse(0 -0.6 200n 10n 10n 2u 10u)
 
-xdut vdd 0 in out vbp csa_buffer
+xdut vdd 0 in out vbn csa_buffer
 cload out 0 1p
 
 * SOURCE COPY
 * Its output is forced, first to the rest level and then 0.5 V lower, so the ratio of the
-* two supply currents shows how far the current source is from saturation at rest.
+* two supply currents shows how far the current source is from saturation at rest. A sweep
+* of the forced output then finds the drop across the source at which its current is 5%
+* below the current with 0.5 V across it, and the margin is the rest drop beyond that.
 vdds vdds 0 {vdd}
 vins ins 0 dc 1
 vouts outs 0 dc 1
-xduts vdds 0 ins outs vbp csa_buffer
+xduts vdds 0 ins outs vbn csa_buffer
 
 * NOISE COPY
 * The copy is fed from ideal sources set to the operating point above. This
 * keeps the noise of the stand-in devices out of outn.
 vddn vddn 0 {vdd}
 vinn inn 0 dc 1 ac 1
-vbpn vbpn 0 dc 0.7
-xdutn vddn 0 inn outn vbpn csa_buffer
+vbnn vbnn 0 dc 0.6
+xdutn vddn 0 inn outn vbnn csa_buffer
 cloadn outn 0 1p
 
 .control
@@ -51,15 +54,16 @@ let out_rest = v(out)
 let vsd_source = vsup - out_rest
 let vsg_follower = out_rest - in_rest
 let idd = -i(vdd) * 1e6
-let vbp_rest = v(vbp)
+let vbn_rest = v(vbn)
 echo "in_rest_v = $&in_rest"
 echo "out_rest_v = $&out_rest"
 echo "vsg_follower_v = $&vsg_follower"
 echo "vsd_source_v = $&vsd_source"
 echo "idd_ua = $&idd"
 set in_rest = $&in_rest
-set vbp_rest = $&vbp_rest
+set vbn_rest = $&vbn_rest
 set out_rest = $&out_rest
+set supply = $&vsup
 
 * SOURCE SATURATION
 alter vins dc = $in_rest
@@ -73,10 +77,22 @@ alter vouts dc = $out_low
 op
 let source_ratio = $isource_rest / (-i(vdds))
 echo "source_ratio = $&source_ratio"
+let out_top = $supply - 0.02
+set out_top = $&out_top
+dc vouts $out_low $out_top 0.002
+let isource = -i(vdds)
+let vsd = $supply - v(outs)
+let out_deep = $supply - 0.6
+meas dc isat find isource when vsd=0.5
+let knee = 0.95 * isat
+meas dc vsd_knee find vsd when isource=knee
+let source_margin = $supply - $out_rest - vsd_knee
+echo "source_knee_v = $&vsd_knee"
+echo "source_margin_v = $&source_margin"
 
 * NOISE
 alter vinn dc = $in_rest
-alter vbpn dc = $vbp_rest
+alter vbnn dc = $vbn_rest
 op
 let out_copy = v(outn)
 echo "out_copy_v = $&out_copy"

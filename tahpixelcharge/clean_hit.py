@@ -1,0 +1,67 @@
+import os
+import sys
+
+import numpy
+
+from tahpixelcharge import measure
+
+WIDE_START = 2e-6
+WIDE_WIDTH = 30e-9
+NARROW_START = 14e-6
+NARROW_WIDTH = 2e-9
+RAMP_FIT = (150e-9, 400e-9)
+
+
+# OVERSHOOT
+def reset_overshoot(time, voltage, start, stop=None, fit=RAMP_FIT):
+    """Depth of a falling pulse beyond its reset ramp extrapolated back to the peak, in percent.
+
+    The ramp is the least-squares line through the pulse from fit[0] to fit[1] after its
+    lowest point. A rounded peak that stays short of the ramp gives a negative result.
+    """
+    if stop is None:
+        stop = start + 2e-6
+    baseline, height, peak_time = measure.falling_pulse(time, voltage, start, stop)
+    inside = (time >= peak_time + fit[0]) & (time <= peak_time + fit[1])
+    if numpy.count_nonzero(inside) < 3:
+        raise measure.MeasurementError("fewer than three samples on the reset ramp")
+    slope, offset = numpy.polyfit(time[inside] - peak_time, voltage[inside], 1)
+    if slope <= 0:
+        raise measure.MeasurementError("csa_out is not returning %g to %g s after its peak" % fit)
+    ramp_depth = baseline - offset
+    if ramp_depth <= 0:
+        raise measure.MeasurementError("the reset ramp extrapolates above the baseline")
+    return 100.0 * (height - ramp_depth) / ramp_depth
+
+
+# FIGURES
+def clean_hit_figures(path):
+    time, (out, probe, core) = measure.read_wrdata(path, 3)
+    charge = measure.hit_charge(time, probe, WIDE_START, WIDE_WIDTH)
+    narrow_charge = measure.hit_charge(time, probe, NARROW_START, NARROW_WIDTH)
+    _baseline, height, peak_time = measure.falling_pulse(time, out, WIDE_START, WIDE_START + 2e-6)
+    core_height = measure.falling_pulse(time, core, WIDE_START, WIDE_START + 2e-6)[1]
+    return {
+        "clean_peak_mv": 1e3 * height * measure.NOMINAL_HIT_E / charge,
+        "clean_charge_e": charge,
+        "clean_narrow_charge_e": narrow_charge,
+        "clean_buffer_gain": height / core_height,
+        "clean_peaking_ns": 1e9 * (peak_time - WIDE_START),
+        "overshoot_pct": reset_overshoot(time, core, NARROW_START),
+    }
+
+
+def main(argv):
+    if len(argv) != 1:
+        sys.exit("usage: python3 -m tahpixelcharge.clean_hit")
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "hit_clean.txt")
+    try:
+        values = clean_hit_figures(path)
+    except measure.MeasurementError as error:
+        sys.exit("measurement failed: %s" % error)
+    for name, value in values.items():
+        print("%s = %.6g" % (name, value))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
