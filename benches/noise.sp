@@ -21,7 +21,7 @@ vhold hold 0 pulse(0 {vdd} 1.99u 1n 1n 42n 1)
 * sets steer it to the state that power-up reached.
 .param active = 0
 .nodeset v(xbench.xpixel.xcontrol.x)={vdd*(1-active)} v(xbench.xpixel.xcontrol.y)={vdd*active}
-+ v(xbench.xpixel.xcontrol.z)={vdd*(1-active)}
++ v(xbench.xpixel.xcontrol.z)={vdd*(1-active)} v(xbench.xpixel.ctl)={0.5*active}
 
 .option method=gear itl1=1000 gminsteps=20
 .control

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 -230 0 0 {name=l1 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l3 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 sig_type=std_logic lab=out}
-T {follower in its own well, 0.18 long for gain, wide so out rests 0.16 V or more below vdd} 240 -250 0 0 0.2 0.2 {}
+T {follower in its own well, 0.18 long for gain, wide so out rests 0.15 V or more below vdd} 240 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MC
 W=160
 L=0.15
@@ -48,9 +48,9 @@ C {devices/lab_pin.sym} 620 -170 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l8 sig_type=std_logic lab=drain}
 T {drain bootstrap, holds M1's drain a fixed step above in, so M1 sees no change of VDS} 640 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M2
-W=200
+W=250
 L=1
-nf=20
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1020 -230 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l10 sig_type=std_logic lab=lbp}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l11 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {four diode copies, 4 uA, wide and in weak inversion to saturate near 0.08 V} 1040 -250 0 0 0.2 0.2 {}
+T {five diode copies, 5 uA, wide and in weak inversion to saturate near 0.08 V} 1040 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPD
 W=50
 L=1
