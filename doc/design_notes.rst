@@ -269,3 +269,62 @@ overshoot larger (csa_out at 159 mV, out 137.5 mV), so vbp alone is not the caus
 decks were scratch runs and are not kept. The notch is not fixed. The overshoot is part of
 the peak that the hit rows read. The model, which has no such path, read 1.1% low at tt
 then, and reads 0.3% high with thirteen P units.
+
+The notch was the buffer's load ringing the loop
+------------------------------------------------
+
+The notch above is the loop ringing. A trial with the buffer's 1 pF load cut off by 1 Mohm
+(scratch run at commit 0ab8a92, schematic) gave a smooth csa_out with no overshoot. A
+double-injection loop gain measured at the core's output gave 77 degrees with the load cut
+off and 51 degrees with the buffer loaded, at tt. The 1 pF load makes the follower's source
+lag its gate near the loop's crossover, so the follower's gate capacitance draws a current
+that leads the output and takes phase from the loop. A gate resistor of 1 to 10 kohm did
+nothing, because the lag needs megaohms to cancel. A 300 fF capacitor on the core's output
+(CC) and 5 uA in the follower bring the loop to 60 degrees or more at every corner on the
+extracted core.
+
+Buffer headroom fought MF's tap at slow
+---------------------------------------
+
+With M1 at 0.15 um, in rests so high at fast (M1 needs only 0.29 V of gate drive there)
+that no pMOS follower long enough for a gain of 0.95 leaves its source any headroom. A 0.18
+um M1 with a bootstrapped 0.18 um follower gave the source 96 mV at slow, 13 mV beyond its
+95% knee (buffer block bench, schematic). A lower in is what the follower needs, but MF's
+gate sits a diode drop below in, and the tap that sinks its diode current then ran out of
+room (vgf 0.13 V at slow). We moved both ends. M1 is 0.2 um long, MF and its diode units are
+0.5 um long (0.07 V less gate drive at slow), and the follower is 320 um wide. The source
+now has 66 mV beyond its knee at slow, and vgf rests 0.16 V above vss there. The shorter MF
+matches worse (a single 0.42/0.5 unit), so its tap went up by a quarter, to 12.5 nA, to keep
+the lowest of 30 samples above 0.2 nA.
+
+The bootstrapped follower first made the loop worse
+---------------------------------------------------
+
+MC holds the follower's drain a fixed step above in, which lifts the follower's gain from
+0.92 to 0.96 at the peak. Its first trial, with 60 fF on the output, lowered the loop's
+phase margin from 60 to 55 degrees (scratch runs, schematic), since MC adds capacitance on
+csa_out that moves with the follower. The loop was compensated with CC afterwards, and the
+bootstrap stayed.
+
+Extraction took 7% of the peak
+------------------------------
+
+The redrawn core at 1.51 um Cf gave 125.6 mV at tt for an ideal 5618 e pulse, against 134.7
+mV on the schematic (core bench, run just before commit 0ff9b30). The extraction holds 0.27 fF
+from in to the feedback side, in parallel with Cf, 40 fF on the output and 55 fF on fold.
+We drew Cf at 1.45 um, which gives 132.9 mV at tt extracted.
+
+The small-hit gain read a hit the injector never delivered
+----------------------------------------------------------
+
+At slow the linearity bench's lowest drive delivered 4 e, and the gain at 1000 e,
+interpolated between it and the next hit, read +302%. The measurement now refuses hits more
+than a factor of two from 1000 e, and the bench has three drives near 1000 e.
+
+The noise bench lost the control's state at fast
+------------------------------------------------
+
+With the new buffer the control at fast switches near the top of the range, and the
+operating point solved the control idle while power-up left it active, so the bench
+refused to print. The node sets now include ctl itself, and the operating point keeps the
+state that power-up reached (55.6 e at fast, extracted).

@@ -292,3 +292,124 @@ names the extracted core.
      - low
      - Updated. The fixture carries the redrawn core's extraction totals.
      - reading of the files
+
+Review of the drawn core
+------------------------
+
+The landed pixel with csa_core drawn, its model and its datasheet were read as a design
+review, with runs outside CI on the extracted core (an ideal current source, hits from
+1000 to 20000 e, mismatch, supply steps and detector leakage). Its findings are RC1 to
+RC10. The repairs changed the architecture (input device length, the buffer, an output
+capacitor, MF's length and current, the core's ports), so the repaired design was read once
+more by a reviewer with no part in it (RF rows below). Figures are from the sign-off run of
+.ci/run on a clean clone at CI_COMMIT with csa_core extracted, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - RC1
+     - The hit amplitude held only through the injector's pulse shape and a ringing
+       overshoot. An ideal 30 ns, 5618 e pulse gave 118.6 mV at tt, and 27 of 30
+       mismatch samples were under 120 mV.
+     - blocking
+     - Margin from a damped loop and a buffer that passes the signal (RC2, RC3), and Cf
+       drawn at 1.45 um, since the drawn coupling from in to the feedback side adds 0.27
+       fF to it. The ideal pulse gives CLEAN_TT mV at tt, CLEAN_0C and CLEAN_70C mV at 0
+       and 70 C, and CLEAN_MISMATCH mV over 30 samples. The aim of 130 mV at tt is met.
+     - hit_clean bench, rows clean_hit_amplitude (tt at 0, 27 and 70 C) and
+       clean_hit_mismatch (30 samples); the locked hit_amplitude stays on the mirror's hit
+   * - RC2
+     - The loop rang (a 2 ns hit overshot by about 15%), and its stability was measured
+       on an opened copy that dropped M1's gate-to-fold path.
+     - serious
+     - The 1 pF load lags the follower's source, so the follower's gate takes phase from
+       the loop at its crossover (with the buffer's load cut off the loop has 77 degrees,
+       with it 51). CC, a 300 fF MIM on the core's output, puts the crossover near 2 MHz,
+       and the follower runs on 5 uA. csa_core now has the feedback side of its output on
+       its own port, and the loop bench opens the closed, extracted pixel between out and
+       feedback, above the core, with a voltage and a current injection (Middlebrook's
+       method). Phase margin LOOP_TT, LOOP_SLOW and LOOP_FAST degrees at tt, slow and
+       fast, overshoot OVER_TT, OVER_SLOW and OVER_FAST %.
+     - loop bench (locked loop_stability) at every corner and crossing, hit_clean bench
+       (row overshoot), tests of the double-injection formula on a loaded loop of known
+       gain
+   * - RC3
+     - The buffer passed 0.852 of csa_out, its current source sat at the edge of
+       saturation, and its gate shared vbp with the gain stage.
+     - serious
+     - M1 is 0.2 um long, so in rests lower. The follower is a 320 um, 0.18 um device whose
+       drain is held a fixed step above in by MC (a 0.15 um device with its gate on in), so
+       it sees no change of its drain voltage. The source M2 is five weak-inversion units
+       on a local gate line from a copy of the reference unit, with its own MOS capacitor.
+       The buffer gain is BUF_TT, BUF_SLOW and BUF_FAST, and the source's margin over its
+       95% knee is 66 mV at slow (block bench, schematic).
+     - hit_clean bench (row buffer_gain), buffer block bench (source_margin_v)
+   * - RC4
+     - The injector's mirror set the mismatch figures (3683 to 15021 e over 30 samples).
+     - serious
+     - Not met. A 1:100 mirror reset to the supply between hits cannot hold 3% with the
+       pulse's own charge (analysis and three attempts in the injector attempts record).
+       The clean-source hit carries the amplifier's mismatch figures instead.
+     - row injected_charge_mismatch (hit bench, 30 samples), pending
+   * - RC5
+     - The gain at 1000 e was 17% below the gain at 5618 e, hidden by the INL in percent
+       of full scale.
+     - serious
+     - MF's current is near 0.59 nA (0.5 um long, a 12.5 nA tap at 1:20), so its
+       small-signal time constant is longer. The linearity bench reads the gain between
+       the two hits around 1000 e and refuses hits more than a factor of two away. The
+       gain at 1000 e is SMALL_TT, SMALL_SLOW and SMALL_FAST % from the gain at 5618 e.
+     - linearity bench (row small_hit_gain), tests of the interpolation
+   * - RC6
+     - csa_core's own configuration could not fail on function (10 fF load, ideal vcasn,
+       a window of 18 to 33 uV/e).
+     - serious
+     - The core bench now runs the clean-source hit on the whole pixel, with the buffer,
+       bias and control as schematics around the drawn core, and holds its peak within 5%
+       and its peaking time within 10% at each corner. On the schematic a halved M1 gives
+       145.8 mV and 279 ns at tt (window 126.3 to 139.5 mV), and a shorted cascode leaves
+       no pulse to measure, so both fail.
+     - csa_core.toml rows core_peak_* and core_peaking_*, its LVS fault
+   * - RC7
+     - MF's tap had about 30 mV over saturation at slow, and the reset's mismatch ran at tt
+       only.
+     - moderate
+     - MF and its diode units are 0.5 um long, so vgf rests 0.16 V above vss at slow
+       (0.13 V before, schematic). The reset's mismatch row runs at tt and slow, and the
+       window of reset_current_corners is re-centred on the new typical current with the
+       same 30% width.
+     - reset bench over 30 samples at tt and slow, row reset_current_corners
+   * - RC8
+     - The core script was 672 lines with its own strip interpreter, and MF had no
+       dummies.
+     - serious
+     - layout/csa_core.tcl (under 300 lines) places one-finger units from the kit's Magic
+       generators and wires them. Common centroid: M0 with MR0 (three rows, A A B A A / B A
+       B A B / A A B A A), M1 with MR1 (D A B A A B A D), M3 with MR3 (D A B A D), MF at
+       the centroid of its twenty diode units in two rows of ten. Dummies have their
+       array's length. MF keeps its own well, since its body is on in and the diode units'
+       bodies are on rin.
+     - csa_core.toml DRC, LVS and extraction, its LVS fault, the layout picture
+   * - RC9
+     - The model's gain fell too little with detector capacitance (7% high at 200 fF),
+       with Cf fitted at 6.04 fF against 5.69 fF drawn.
+     - moderate
+     - Cin, p1 and p2 are fitted so that the model's pulse matches the transistors'
+       small-signal pulse on both detectors, and the bench runs its own hit with 100 fF
+       more on in. The model is within MODEL_100 % at 100 fF and MODEL_200 % at 200 fF.
+     - model bench (rows model_agreement and model_agreement_200f, figure cf_fitted_ff)
+   * - RC10
+     - A supply step reaches in through M1's source and the detector, and leakage beyond
+       MF's saturation current stops the pixel.
+     - serious
+     - Published in the datasheet, each with its run (supply step and leakage benches of
+       the disturbance configuration). A quiet supply for the input branch and leakage
+       compensation are later changes. Halving MF's current halves the leakage the pixel
+       can take.
+     - datasheet, disturbance configuration
