@@ -413,3 +413,43 @@ more by a reviewer with no part in it (RF rows below). Figures are from the sign
        compensation are later changes. Halving MF's current halves the leakage the pixel
        can take.
      - datasheet, disturbance configuration
+   * - RF1
+     - The gain at 1000 e is 10.16% below the gain at 5618 e at fast, against 10%. CC
+       slowed the peaking to 240 to 300 ns, and MF's small-signal time constant now falls
+       inside it.
+     - serious
+     - Not met at fast. Three attempts are recorded (small hit gain attempts), and the row
+       is in signoff/pending. A reset with a longer small-signal time constant at the same
+       saturation current is the way to meet it.
+     - linearity bench at fast (row small_hit_gain)
+   * - RF2
+     - The overshoot row printed a negative figure against a lone maximum, which signoff
+       refuses. A damped response reads about -3%, because the line fitted 150 to 400 ns
+       after the peak extrapolates above a rounded peak.
+     - serious
+     - The bench lists overshoot_pct as printed. The zero of the scale stays shifted, but
+       real ringing reads high: with CC at about 104 fF the figure is 6.8%, and at about
+       46 fF 16.8% (scratch runs of the reviewer).
+     - hit_clean bench (row overshoot)
+   * - RF3
+     - Under mismatch at fast 12 of 30 samples have under 60 degrees of phase margin, the
+       worst 47.2 degrees. The loop gain recovers phase through MF's zero (gf over Cf),
+       just below the 1.7 to 2 MHz crossover, so MF's current spread moves the margin.
+       The locked loop_stability row runs at nominal only.
+     - serious
+     - Open. The worst sample's 2 ns hit shows no ringing, only a faster return. The fix
+       is a crossover clear of MF's zero or a smaller spread of MF's current, and it goes
+       with RF1's reset change. Listed in signoff/pending.
+     - loop bench with 30 samples at fast (reviewer's run), not in CI
+   * - RF4
+     - The buffer block bench, which prints the source's margin, ran in no configuration.
+     - minor
+     - The bench is in the sign-off configuration with a row on source_margin_v (at least
+       50 mV at every corner).
+     - buffer_block bench (row buffer_source_margin)
+   * - RF5
+     - The plan's budgets (60 ns peaking, 2 uA buffer) no longer describe the design.
+     - minor
+     - The datasheet and README give the new budgets (peaking near 270 ns at tt, a 5 uA
+       buffer, 31.4 uA in all). This reading is the review of the change.
+     - reading of the documents

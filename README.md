@@ -2,32 +2,40 @@
 
 TahPixelCharge is the charge-sensitive amplifier of one pixel of a hybrid silicon pixel
 readout chip in SKY130. It collects positive charge from a 100 fF sensor, and its buffered
-output falls by about 21 uV per electron, linear from 1000 to 20000 electrons, with an ENC
-near 65 e rms. It runs from 1.8 V (1.7 to 1.9 V) at 0 to 70 C and draws 38 uA.
+output falls by about 24 uV per electron at typical, with an INL under 1% from 1000 to
+20000 electrons and an ENC near 52 e rms. It runs from 1.8 V (1.7 to 1.9 V) at 0 to 70 C
+and draws 31 uA.
 
 ```
                         vdd
                          |
- bump pad  in --+--[ csa_gain ]-- csa_out --[ csa_buffer ]-- out (1 pF load)
-                |        | fold
-                +--[ csa_feedback ]--+       Cf (5.5 fF MIM) and MF from csa_out to in
+ bump pad  in --+--[ csa_gain ]-- out ---+--[ csa_buffer ]-- out (1 pF load)
+                |        | fold           |
+                +--[ csa_feedback ]-- feedback   Cf (5.1 fF MIM) and MF back to in
                          |   ^ ctl
                   [ csa_control ]--> 1.9 uA extra sink into fold at the fast, hot corner
                          |
                   [ csa_bias ] <-- ibias, 1 uA from outside the pixel
 ```
 
-The gain stage is a folded cascode with one wide, short pMOS input device and a long fold
-sink whose gate is filtered near 9 kHz. The feedback capacitor is reset by a subthreshold
-pMOS (MF) whose gate comes from a half-size replica of the gain stage through a ratio tap
-of the reference. The buffer is a 160 um pMOS source follower on about 13 uA. The corner control
-senses the input device's gate-source voltage against two nMOS thresholds and, where the
-gain stage is weakest (ff and hot), adds 1.9 uA at the fold node through a gate slowed to
-about 15 us. Its latch and feeds run from local copies of the bias lines.
+The gain stage is a folded cascode with one wide pMOS input device (0.2 um long) and a long
+fold sink whose gate is filtered by a long series device and a MOS capacitor. A 300 fF MIM
+capacitor (CC) on its output sets the loop's crossover near 2 MHz, which keeps the loop
+damped with the buffer's load on it. The feedback capacitor is reset by a subthreshold
+pMOS (MF, 0.5 um long, about 0.59 nA) whose gate comes from a half-size replica of the gain
+stage through a ratio tap of the reference. The buffer is a 320 um pMOS source follower on
+5 uA whose drain is held a fixed step above its gate by a second device (MC), so it passes
+0.98 of csa_out. Its current source runs from a local gate line with its own decoupling. The
+corner control senses the input device's gate-source voltage against two nMOS thresholds
+and, where the gain stage is weakest (ff and hot), adds 1.9 uA at the fold node through a
+slowed gate. Its latch and feeds run from local copies of the bias lines.
 
-csa_core (the gain stage and the feedback) is drawn by layout/csa_core.tcl in Magic, 39.7 x
-59.7 um, with M1, M0 and M3 in common centroid with their replica copies and MF among its
-twenty diode units.
+csa_core (the gain stage and the feedback) is drawn by layout/csa_core.tcl in Magic, 76.3 x
+52.9 um. The script places one-finger units from the kit's device generators and wires
+them: M0 with MR0, M1 with MR1 and M3 with MR3 in common centroid with end dummies of their
+own length, and MF at the centroid of its twenty diode units, in its own well because its
+body is on in. The core's output is split into out (the gain stage's side) and feedback (Cf
+and MF), joined in the pixel, so the loop bench can open the loop above the drawn core.
 
 ![csa_core layout](doc/csa_core_layout.png)
 
