@@ -3,11 +3,11 @@ TahPixelCharge datasheet
 
 TahPixelCharge is the charge-sensitive amplifier of one pixel of a hybrid silicon pixel
 readout chip in SKY130. A folded-cascode gain stage integrates the sensor's charge on a
-5.5 fF MIM capacitor, a subthreshold pMOS (MF) discharges it at a set current, a pMOS
-source follower drives the pixel's output, and a corner control adds sink current to the
-gain stage where it is weakest (fast and hot). The pixel's output falls by about 21 uV for
-each electron collected, 120 mV for 5618 e at typical, and returns to its baseline in
-about 1 us.
+5.1 fF MIM capacitor, a subthreshold pMOS (MF) discharges it at a set current, a
+bootstrapped pMOS source follower drives the pixel's output, and a corner control adds sink
+current to the gain stage where it is weakest (fast and hot). The pixel's output falls by
+about 24 uV for each electron collected, 134 mV for 5618 e at typical, peaks about 270 ns
+after the hit and returns to its baseline in about 2 us.
 
 Ports
 -----
@@ -29,7 +29,7 @@ Ports
      - bump pad, sensor anode; positive charge makes out fall
    * - out
      - output
-     - buffered output, about 1.66 V at rest at typical, drives 1 pF
+     - buffered output, about 1.60 V at rest at typical, drives 1 pF
    * - ibias
      - input
      - reference current, 1 uA into the pixel
@@ -293,13 +293,15 @@ transfer functions.
 Its parameters come from block runs at the same corner (benches/model_blocks.sp and
 benches/model_buffer.sp), through the netlist that signoff simulates:
 
-* A test current into in gives A = -v(csa_out)/v(in) and the input admittance Y. Cin, Cf
-  and gf are the least-squares solution of Y = s Cin + (1 + A)(s Cf + gf). A0 is the magnitude of A at
-  100 Hz, and p1 and p2 are fitted to A with each point weighed by 1/abs(1 + T), since that is
-  how much an error in A moves the closed loop.
+* A test current into in gives A = -v(csa_out)/v(in) and the input admittance Y. Cf and gf
+  are the least-squares solution of Y = s Cin + (1 + A)(s Cf + gf), and A0 is the magnitude
+  of A at 100 Hz. Cin, p1 and p2 are then fitted together so that the model's response to a
+  30 ns pulse matches the transistors' small-signal pulse, -A/(Y + s Cx) from the same run,
+  with Cx of 0 and of 100 fF. A is not a two-pole shape below 30 kHz, and Y sees Cin only
+  above about 10 MHz, so a fit to A or Y alone held at 100 fF and missed at 200 fF.
 * A slow ramp of the test current gives MF's curve. Isat is MF's current, less the ramp's
   charging currents, where v(in) - v(csa_out) has risen 0.3 V.
-* A copy of the buffer on the pixel's vbp, its input ramped down 0.9 V, gives the
+* A copy of the buffer on the pixel's vbn, its input ramped down 0.9 V, gives the
   buffer's curve. Its pole is where the pixel's own buffer is 3 dB down.
 * Two .noise runs, with 100 fF and with 300 fF at in, give a series noise density (at the
   input device) and a parallel one (into in) at each frequency.
@@ -385,8 +387,26 @@ from three hit runs on the extracted core.
 Layout
 ------
 
-csa_core is 39.7 x 59.7 um. It passes DRC and LVS in signoff/csa_core.toml, and its
-extraction adds 4.35 fF on in, 5.54 fF on out and 0.148 fF from in to out.
+csa_core is drawn by layout/csa_core.tcl, which places one-finger units from the kit's
+Magic generators and wires them. It is 76.3 x 52.9 um (4037 um2), passes DRC in both
+decks, LVS and capacitance-only extraction in signoff/csa_core.toml, and its extraction
+holds 451 fF of wiring, of which 5.9 fF on in, 40 fF on out, 55 fF on fold and 0.27 fF
+from in to the feedback side.
+
+.. list-table:: Matching as drawn
+   :header-rows: 1
+
+   * - devices
+     - pattern (A the first, B the second, D a dummy of the same length)
+   * - M0 and MR0, 4/8 um units
+     - three rows, A A B A A / B A B A B / A A B A A, with a dummy at each row end
+   * - M1 and MR1, 5/0.2 um units
+     - D A B A A B A D
+   * - M3 and MR3, 4/2 um units
+     - D A B A D
+   * - MF and MD1 to MD20, 0.42/0.5 um units
+     - two rows of ten diode units with a dummy at each end, MF at their centroid in a well
+       of its own, since its body is on in and the diode units' bodies are on rin
 
 .. image:: csa_core_layout.png
 
