@@ -49,7 +49,7 @@ layout-png: build/gds/csa_core.gds
 
 # MAIN JOB
 hit: setup netlist layout
-	signoff sim $(MAIN) hit --corner tt
+	signoff sim $(MAIN) hit --corner tt --samples 0
 
 # TESTS
 test: setup netlist

@@ -414,3 +414,83 @@ to six P units and the ctl feed got its own bias.
   steers its operating point to the power-up state with node sets, and reads 71.1 e there
   with the control active on the extracted core (`signoff sim` of the noise bench at fast
   with vdd at 1.8 V).
+
+Crossings of the repaired design
+--------------------------------
+
+We reran the hit, clean hit, linearity, noise, reset, loop and control_switch benches at
+the six crossings on the extracted core at commit 29992ad
+(``runs/crossings/run.sh build/crossings_final "hit hit_clean linearity noise reset loop
+control_switch"``). The loop and control_switch runs at ss 0 C 1.9 V, ss 70 C 1.7 V and ff 0
+C 1.7 V stopped on a bench name that the crossings configuration and the main one both
+held; that was mended after the run, and those six runs were not repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - peak for 5618 e (mV)
+     - clean peak (mV)
+     - INL (%)
+     - gain at 1000 e (%)
+     - ENC (e)
+     - MF net (nA)
+     - loop (degrees)
+   * - ss, 0 C, 1.9 V
+     - 112.1
+     - 112.0
+     - 0.56
+     - -3.7
+     - 50.9
+     - 0.559
+     - not run
+   * - ss, 70 C, 1.7 V
+     - 109.1
+     - 108.7
+     - 0.80
+     - -4.4
+     - 60.5
+     - 0.615
+     - not run
+   * - ff, 0 C, 1.7 V
+     - 161.3
+     - 159.9
+     - 3.65
+     - -9.7
+     - 46.8
+     - 0.560
+     - not run
+   * - ff, 70 C, 1.7 V
+     - 157.8
+     - 110.8
+     - 0.80
+     - -10.7
+     - refused
+     - 0.634
+     - 60.6
+   * - ss, low passives
+     - 164.5
+     - 121.3
+     - 6.52
+     - -6.9
+     - 45.6
+     - 0.538
+     - 61.5
+   * - ff, high passives
+     - 110.8
+     - 87.0
+     - 0.78
+     - -5.8
+     - 62.7
+     - 0.645
+     - 69.4
+
+* INL misses 2% at ss with low passives and at ff, 0 C, 1.7 V. M1's 0.2 um length lowers
+  in's rest level, so a 20000 e hit runs out of swing where Cf is low (listed in
+  signoff/pending).
+* The noise bench at ff, 70 C, 1.7 V refuses its hit, which has not returned by the end of
+  its record (listed).
+* The clean peak falls far below the mirror's peak at ff, 70 C, 1.7 V and at the two
+  passive crossings, with peaking times of 440 to 530 ns. This was not traced; the clean
+  rows are held at tt only.
+* The gain at 1000 e misses 10% at ff, 70 C, 1.7 V, as at fast.

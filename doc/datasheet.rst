@@ -61,224 +61,151 @@ capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low).
 Figures
 -------
 
-Every figure comes from one of these runs. Extracted means the pixel with csa_core drawn
-and extracted (capacitance only) and the other blocks as schematics. Schematic means the
-same pixel with csa_core's two leaves as schematics with estimated wire loads. The model
-bench runs in the same sign-off run, so its figures at 18377d7 are those of the model runs
-at 50d6463, the last commit that changed the circuit. signoff's own table labels every row
-"met on the schematic", because three of the four blocks are schematics.
+Every figure below comes from the sign-off run of ``.ci/run`` on a clean clone with an
+empty HOME at commit b96c9a5 (its table is kept in runs/ci/tahpixelcharge_b96c9a5.md),
+with csa_core drawn and extracted (capacitance only) and the buffer, bias and control as
+schematics. Ranges run over tt, slow and fast unless a row says otherwise. signoff's own
+table labels every row "met on the schematic", because three of the four blocks are
+schematics.
 
-.. list-table:: Runs
-   :header-rows: 1
-
-   * - run
-     - what was run
-   * - CI 18377d7
-     - ``signoff run signoff/tahpixelcharge.toml`` inside ``.ci/run`` on a clean clone with an empty HOME at commit 18377d7 (extracted), its table kept in runs/ci/tahpixelcharge_18377d7.md
-   * - schematic 18377d7
-     - ``signoff sim signoff/tahpixelcharge.toml hit --corner C --schematic`` at commit 18377d7, printed output in runs/hit/hit_schematic_18377d7.txt
-   * - model 50d6463
-     - ``signoff sim signoff/tahpixelcharge.toml model --corner C`` at commit 50d6463, printed output in runs/model/model_50d6463.txt
-   * - records 90f1dcf
-     - ``make enc-sweep`` and ``make linearity-record`` at commit 90f1dcf, tables in doc/records
-
-.. list-table:: Figures at the three corners
+.. list-table:: Figures at the three corners (extracted core, CI b96c9a5)
    :header-rows: 1
 
    * - figure
      - limit
+     - value
+   * - peak output for 5618 e through the injector (mV)
+     - at least 120 at tt, 102 at every corner
+     - 132.9 at tt, 112.2 to 162.4 over corners
+   * - peak output for an ideal 30 ns, 5618 e pulse (mV)
+     - at least 120 at tt, 0 to 70 C and 30 samples (own rows)
+     - 129.8 to 134.0 over 0 to 70 C, 121.0 to 141.9 over 30 samples
+   * - return within 5% of a 5618 e hit (us)
+     - at most 5 at tt
+     - 1.93
+   * - gain spread against tt, control acting (%)
+     - within 15
+     - -15.6 at slow, +22.2 at fast (missed, pending)
+   * - spread just on the idle side of the switch (%)
+     - within 15
+     - -15.6 to +18.9 (missed, pending)
+   * - spread just on the active side of the switch (%)
+     - within 15
+     - -17.9 to +22.2 (missed, pending)
+   * - spread with nominal passives (%)
+     - within 15 (own rows)
+     - -1.8 to +2.0
+   * - INL, 1000 to 20000 e (% of full scale)
+     - at most 2
+     - 0.48 to 0.88
+   * - gain at 1000 e against 5618 e (%)
+     - within 10 (own row)
+     - -2.7 to -10.2, missed at fast (pending)
+   * - ENC, 100 fF detector (e rms)
+     - at most 200 (stretch 130)
+     - 51.0 to 56.0
+   * - baseline sigma, 30 mismatch samples (mV)
+     - at most 15
+     - 5.62
+   * - supply current with the reference, control idle (uA)
+     - at most 40 at tt
+     - 31.4
+   * - loop phase margin, closed extracted pixel (degrees)
+     - at least 60
+     - 61.6 to 69.4
+   * - overshoot of csa_out over its reset ramp, 2 ns hit (%)
+     - at most 3 (own row)
+     - -3.7 to -2.4
+   * - buffer gain at the peak, out over csa_out
+     - at least 0.95 (own row)
+     - 0.978 to 0.984
+   * - buffer source beyond its 95% knee (mV)
+     - at least 50 (own row)
+     - 66 to 120
+   * - start-up to within 5 mV (us)
+     - at most 200
+     - 46.4 to 59.7
+   * - MF discharge beyond the leakage (nA)
+     - 0.41 to 0.77 (own row)
+     - 0.54 to 0.65
+   * - MF discharge over 30 samples at tt and slow (nA)
+     - 0.2 to 2 (own row)
+     - 0.226 to 1.282
+   * - pseudo-hit of a control switch at 0 and 70 C (e)
+     - at most 100 (own row)
+     - 4.8 to 34.0
+   * - model against transistors, 5618 e peak (%)
+     - at most 5
+     - 0.10 to 1.28
+   * - model against transistors, 200 fF detector (%)
+     - at most 5 (own row)
+     - 0.41 to 1.01
+   * - charge left on Cin by finite gain, model (%)
+     - at most 10 (own row)
+     - 1.36 to 2.49
+   * - charge of the nominal hit over 30 samples (e)
+     - 5449 to 5787 (own row)
+     - 3500 to 12523 (missed, pending)
+   * - residual 5 us after a 20000 e hit (%)
+     - stretch, at most 5
+     - 10.3 to 16.6 (stretch, missed)
+
+The ENC is an estimate from .noise (1 kHz to 1 GHz at out) over the gain of a hit in the
+same run, because ngspice's devices are silent in a transient. The pulse peaks 240 to 300
+ns after the hit, later than the plan's 60 ns, because CC slows the loop to keep it damped
+with the buffer's 1 pF load on it (design review, RC2 and RF5). Loop margin under mismatch
+is not in CI and is open (design review, RF3).
+
+Disturbances
+------------
+
+These figures are outside the specification's table and come from the disturbance
+configuration, ``signoff sim runs/disturbance/disturbance.toml BENCH --corner C
+--schematic`` at commit 380d575 (schematic core, buffer on 5 uA, Cf 1.45 um). The supply
+source has 1 ohm in series and 1 ns edges. Excursions are out's largest move within 5 us of
+the step, in electrons of the same run's gain, positive where out falls like a hit.
+
+.. list-table:: Supply steps (e)
+   :header-rows: 1
+
+   * - step
+     - tt
+     - slow
+   * - +1 mV
+     - -584
+     - -614
+   * - -1 mV
+     - +612
+     - +637
+   * - +10 mV
+     - -4908
+     - -5386
+   * - -10 mV
+     - +7048
+     - +7103
+
+A 1 mV step gives a pseudo-hit of about 600 e, near the 1000 e threshold, and a 10 mV
+falling step more than the 5618 e hit. Out settles about 1.035 mV away per mV of supply
+and is back within about 2 us of each step.
+
+.. list-table:: Total detector leakage that stops the pixel (nA)
+   :header-rows: 1
+
+   * - limit
      - tt
      - slow
      - fast
-     - source and run
-   * - peak output for 5618 e (mV)
-     - at least 120 at tt, 102 at every corner
-     - 120.3
-     - 104.5
-     - 137.4
-     - extracted, CI 18377d7
-   * - peak output for 5618 e (mV)
-     - 
-     - 129.2
-     - 110.7
-     - 149.1
-     - schematic, schematic 18377d7
-   * - peak output for 5618 e (mV)
-     - 
-     - 120.7
-     - 105.5
-     - 135.5
-     - model, CI 18377d7
-   * - model against transistors, peak for 5618 e (%)
-     - at most 5
-     - 0.28
-     - 0.96
-     - 1.39
-     - model and extracted, CI 18377d7
-   * - charge gain (uV/e)
-     - 
-     - 21.42
-     - 18.60
-     - 24.46
-     - extracted, CI 18377d7
-   * - return within 5% of a 5618 e hit (us)
-     - at most 5 at tt
-     - 1.06
-     - 1.18
-     - 1.00
-     - extracted, CI 18377d7
-   * - gain spread against tt, control acting (%)
-     - within 15
-     - 0
-     - -13.2
-     - +14.2
-     - extracted, CI 18377d7
-   * - spread just on the idle side of the switch (%)
-     - within 15
-     - -1.2
-     - -13.2
-     - +8.6
-     - extracted, CI 18377d7
-   * - spread just on the active side of the switch (%)
-     - within 15
-     - +1.0
-     - -11.4
-     - +14.4
-     - extracted, CI 18377d7
-   * - spread with nominal passives (%)
-     - within 15 (own row)
-     - 0
-     - +5.2
-     - -5.0
-     - extracted, CI 18377d7
-   * - INL, 1000 to 20000 e (% of full scale)
-     - at most 2
-     - 1.45
-     - 1.41
-     - 1.25
-     - extracted, CI 18377d7
-   * - INL, 100 charges from 1000 to 20000 e (% of full scale)
-     - 
-     - 0.80
-     - 0.71
-     - 0.83
-     - model, records 90f1dcf
-   * - ENC, 100 fF detector (e rms)
-     - at most 200 (stretch 130)
-     - 65.1
-     - 64.6
-     - 70.8
-     - extracted, CI 18377d7
-   * - ENC, 100 fF detector (e rms)
-     - 
-     - 65.7
-     - 64.6
-     - 72.4
-     - model, CI 18377d7
-   * - ENC, 400 fF detector (e rms)
-     - 
-     - 133.7
-     - 123.8
-     - 168.4
-     - model, records 90f1dcf
-   * - charge left on Cin by finite gain (%)
-     - at most 10 (own row)
-     - 3.18
-     - 1.99
-     - 6.77
-     - model, CI 18377d7
-   * - baseline sigma, 30 mismatch samples (mV)
-     - at most 15
-     - 3.14
-     - 
-     - 
-     - extracted, CI 18377d7
-   * - supply current with the reference, control idle (uA)
-     - at most 40 at tt
-     - 37.9
-     - 
-     - 
-     - extracted, CI 18377d7
-   * - residual 5 us after a 20000 e hit (%)
-     - stretch, at most 5
-     - 0.005
-     - 0.006
-     - 0.005
-     - extracted, CI 18377d7
-   * - loop phase margin (degrees)
-     - at least 60
-     - 71.9
-     - 64.6
-     - 74.0
-     - schematic leaves with the extraction's wire totals, CI 18377d7
-   * - peaking of the feedback replica's loop (dB)
-     - at most 1 (own row)
-     - 0
-     - 0
-     - 0
-     - schematic leaves with the extraction's wire totals, CI 18377d7
-   * - start-up to within 5 mV of the baseline (us)
-     - at most 200
-     - 46.1
-     - 50.5
-     - 61.4
-     - extracted, CI 18377d7
-   * - MF discharge beyond the leakage (nA)
-     - 0.72 to 1.34 (own row)
-     - 1.03
-     - 0.96
-     - 1.11
-     - extracted, CI 18377d7
-   * - MF discharge over 30 mismatch samples (nA)
-     - 0.2 to 2 (own row)
-     - 0.80 to 1.49
-     - 
-     - 
-     - extracted, CI 18377d7
-   * - pseudo-hit of a control switch at 0 and 70 C (e)
-     - at most 100 (own row)
-     - 5.2, 3.7
-     - 5.4, 3.2
-     - 5.2, 19.1
-     - extracted, CI 18377d7
-   * - control turn-on and turn-off (C)
-     - inside 0 to 70 at fast (own row)
-     - idle
-     - idle
-     - 52 and 39
-     - extracted, CI 18377d7
+   * - the 5618 e hit misses its 5 us return
+     - 0.457
+     - 0.397
+     - 0.431
+   * - no return within 30 us (the pixel stops)
+     - 0.632
+     - 0.566
+     - 0.618
 
-The ENC is an estimate from .noise (1 kHz to 1 GHz at out) over the gain of a hit in the
-same run, because ngspice's devices are silent in a transient. Each of the specification's
-rows and our own rows above is met at the three corners.
-
-Baseline step of the corner control
------------------------------------
-
-When the control switches, its extra sink current moves the gain stage's operating point
-and the output settles at a new baseline. The control_switch bench starts the latch in the
-state it leaves and releases it, so each run shows one switch. At tt and slow, and at fast
-at 0 C, that is the control turning off, and at fast at 70 C turning on (CI 18377d7,
-extracted).
-
-.. list-table:: Settled baseline step of out at a control switch (mV)
-   :header-rows: 1
-
-   * - corner
-     - 0 C
-     - 70 C
-   * - tt
-     - +9.9 (turning off)
-     - +11.3 (turning off)
-   * - slow
-     - +10.1 (turning off)
-     - +11.4 (turning off)
-   * - fast
-     - +9.7 (turning off)
-     - -11.1 (turning on)
-
-A step of about 11 mV is some 500 e of baseline. The extra sink's gate is slowed to over
-10 us, so within 200 ns the output moves by at most 19.1 e (the pseudo-hit row).
+MF's saturation current (about 0.6 nA beyond the leakage) sets both limits, so a sensor
+leaking more than about 0.4 nA needs the leakage compensation planned for a later change.
 
 Model
 -----
@@ -306,65 +233,19 @@ benches/model_buffer.sp), through the netlist that signoff simulates:
 * Two .noise runs, with 100 fF and with 300 fF at in, give a series noise density (at the
   input device) and a parallel one (into in) at each frequency.
 
-.. list-table:: Model parameters (model 50d6463)
-   :header-rows: 1
-
-   * - parameter
-     - tt
-     - slow
-     - fast
-   * - A0
-     - 666
-     - 894
-     - 369
-   * - p1 (kHz)
-     - 297
-     - 259
-     - 495
-   * - p2 (MHz)
-     - 26.4
-     - 27.8
-     - 22.7
-   * - Cin with the detector (fF)
-     - 125.9
-     - 125.9
-     - 126.3
-   * - Cf (fF)
-     - 6.04
-     - 7.35
-     - 4.90
-   * - gf (nS)
-     - 38.0
-     - 37.3
-     - 36.0
-   * - Isat (nA)
-     - 1.035
-     - 0.966
-     - 1.058
-   * - buffer gain at rest
-     - 0.824
-     - 0.838
-     - 0.815
-   * - buffer pole (MHz)
-     - 28.2
-     - 29.2
-     - 27.0
-
-The model's peak for 5618 e is within 1.4% of the transistors' at every corner. Its pulse
-peaks 5 to 13 ns later than the transistors' (79.0 against 68.5 ns at tt). The
-transistors' pulse also has a notch 40 to 100 ns after its peak that the model does not
-have (design notes, notch after the peak of a hit). The model's Isat and the reset bench's MF discharge agree within 1% at tt and slow, but at
-fast Isat is 1.058 nA against 1.112 nA (model 50d6463, CI 18377d7). The reset bench takes
-the current from a DC sweep, the model from a 100 us ramp, and a trial ramp of 1 ms gave
-1.059 nA, so a node slower than 1 ms that only the DC sweep settles is the likely cause. It
-was not traced. The model's INL is below the transistors' (0.80 against 1.45% at tt) because it holds the
-buffer's curve but no large-signal change of the gain stage.
+The model bench prints its fitted parameters in every sign-off run. In the runs behind
+RC9 (schematic core, commit 380d575) the fitted Cf is 5.84, 7.21 and 4.68 fF at tt, slow
+and fast, about 0.32 fF above the drawn MIM at each corner, and A0 is 1256, 1439 and 1143.
+On the extracted core the model's 5618 e peak is within 1.3% of the transistors' at every
+corner, and within 1.0% with 100 fF more on in (CI b96c9a5).
 
 Records too long for CI
 -----------------------
 
 These tables are written by ``make enc-sweep`` and ``make linearity-record``, which run the
 model bench and the transistor bench at each corner and record any failure in the table.
+They and the plots below were made on the previous design (records 90f1dcf) and were not
+rerun on this one.
 
 .. include:: records/enc_sweep.rst
 
@@ -413,8 +294,7 @@ from in to the feedback side.
 Open items
 ----------
 
-These stay in signoff/pending, measured and unmet. They are crossings of the
-specification's ranges beyond its three corners, where every row is met.
+These stay in signoff/pending, measured and printed at every run.
 
 .. list-table::
    :header-rows: 1
@@ -422,14 +302,21 @@ specification's ranges beyond its three corners, where every row is met.
    * - item
      - best figure
      - reason
-   * - crossing-function-corners
-     - 95.3 mV at ff with high passives, 91.5 mV at ff, 70 C, 1.7 V with high passives, against 102 mV (extracted, crossings record)
-     - Cf at its high corner (-20% of gain) meets the fast process
-   * - crossing-gain-spread
-     - +27.9% (+29.8% on the active side) at ss with low passives, -20.8% (-24.5% on the idle side) at ff with high passives, against 15% (extracted, crossings record)
-     - cap_mim_m3_1 alone moves Cf by -21% and +25%, which needs a per-pixel gain trim
-
-The gain spread rows have three recorded attempts (runs/attempts/gain_spread.rst), whose
-cause the function crossing shares. The function crossing has no attempts of its own
-recorded, so it cannot yet stand at a release. The loop crossing was closed by the third of
-its attempts (runs/attempts/crossing_loop.rst).
+   * - gain_spread, switch_idle_side, switch_active_side
+     - -15.6% at slow, +22.2% at fast (extracted, CI b96c9a5)
+     - cap_mim_m3_1 alone moves Cf by -19% and +25%, and the amplifier's own part is now
+       within 2%; four attempts recorded, a per-pixel gain trim is the way to meet them
+   * - small_hit_gain
+     - -10.2% at fast (extracted, CI b96c9a5)
+     - MF's small-signal time constant against a 300 ns peaking time; three attempts
+   * - injected_charge_mismatch
+     - 3500 to 12523 e over 30 samples (CI b96c9a5)
+     - a 1:100 mirror reset to the supply cannot hold 3% with the pulse's charge; three
+       attempts
+   * - loop margin under mismatch (design review RF3)
+     - 47.2 degrees in the worst of 30 samples at fast (review run)
+     - the loop recovers phase through MF's zero just below its crossover
+   * - crossings of the ranges
+     - see the crossings record
+     - Cf at its high corner meets the fast process (function), the MIM's spread (gain
+       spread), swing at ss with low passives (INL)

@@ -41,52 +41,46 @@ and MF), joined in the pixel, so the loop bench can open the loop above the draw
 
 ## Results
 
-The extracted figures come from the pixel with csa_core drawn and extracted (capacitance
-only) and the other blocks as schematics, in the sign-off run of `.ci/run` on a clean clone
-at commit 18377d7 (its table is kept in runs/ci/tahpixelcharge_18377d7.md). The schematic
-peaks come from `signoff sim signoff/tahpixelcharge.toml hit --corner CORNER --schematic` at
-the same commit (runs/hit/hit_schematic_18377d7.txt). The loop and replica benches open the
-loop between the core's leaves, so they run on the schematic leaves with the extraction's
-wire totals. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high) and fast
-(ff, 1.9 V, 70 C, passives low). signoff's table labels every row "met on the schematic",
-because three of the four blocks are schematics.
+The figures come from the pixel with csa_core drawn and extracted (capacitance only) and
+the other blocks as schematics, in the sign-off run of `.ci/run` on a clean clone at commit
+b96c9a5 (its table is kept in runs/ci/tahpixelcharge_b96c9a5.md). Corners are tt (1.8 V,
+27 C), slow (ss, 1.7 V, 0 C, passives high) and fast (ff, 1.9 V, 70 C, passives low).
+signoff's table labels every row "met on the schematic", because three of the four blocks
+are schematics.
 
-| figure | limit | tt | slow | fast |
-|---|---|---|---|---|
-| peak output for 5618 e, extracted (mV) | at least 120 at tt, 102 at every corner | 120.3 | 104.5 | 137.4 |
-| peak output for 5618 e, schematic (mV) | | 129.2 | 110.7 | 149.1 |
-| gain (uV/e) | | 21.42 | 18.60 | 24.46 |
-| return of a 5618 e hit within 5% (us) | at most 5 at tt | 1.06 | 1.18 | 1.00 |
-| gain spread against tt, control acting (%) | within 15 | 0 | -13.2 | +14.2 |
-| spread just on the idle side of the switch (%) | within 15 | -1.2 | -13.2 | +8.6 |
-| spread just on the active side of the switch (%) | within 15 | +1.0 | -11.4 | +14.4 |
-| spread with nominal passives (%) | within 15 (own row) | 0 | +5.2 | -5.0 |
-| INL, 1000 to 20000 e (% of full scale) | at most 2 | 1.45 | 1.41 | 1.25 |
-| ENC estimate, 100 fF detector (e rms) | at most 200 (stretch 130) | 65.1 | 64.6 | 70.8 |
-| baseline sigma, 30 mismatch samples (mV) | at most 15 | 3.14 | | |
-| supply current, control idle (uA) | at most 40 | 37.9 | | |
-| residual 5 us after 20000 e (%) | stretch, at most 5 | 0.005 | 0.006 | 0.005 |
-| loop phase margin (degrees) | at least 60 | 71.9 | 64.6 | 74.0 |
-| peaking of the feedback replica's loop (dB) | at most 1 (own row) | 0 | 0 | 0 |
-| start-up to within 5 mV (us) | at most 200 | 46.1 | 50.5 | 61.4 |
-| MF discharge beyond the leakage (nA) | 0.72 to 1.34 (own row), 0.2 to 2 over 30 samples | 1.03 (0.80 to 1.49) | 0.96 | 1.11 |
-| pseudo-hit of a control switch, 0 and 70 C (e) | at most 100 (own row) | 5.2, 3.7 | 5.4, 3.2 | 5.2, 19.1 |
-| control turn-on and turn-off (C) | inside 0 to 70 at fast (own row) | idle | idle | 52 and 39 |
-| model against transistors, 5618 e peak (%) | at most 5 | 0.28 | 0.96 | 1.39 |
-| charge left on Cin by finite gain, model (%) | at most 10 (own row) | 3.18 | 1.99 | 6.77 |
+| figure | limit | value (tt, or worst and range over corners) |
+|---|---|---|
+| peak output for 5618 e through the injector (mV) | at least 120 at tt, 102 at every corner | 132.9 at tt, 112.2 to 162.4 |
+| peak output for an ideal 30 ns, 5618 e pulse (mV) | own rows, at least 120 at tt | 129.8 to 134.0 over 0 to 70 C, 121.0 to 141.9 over 30 samples |
+| return of a 5618 e hit within 5% (us) | at most 5 at tt | 1.93 |
+| gain spread against tt, control acting (%) | within 15 | -15.6 to +22.2 (pending) |
+| gain spread with nominal passives (%) | own rows, within 15 | -1.8 to +2.0 |
+| INL, 1000 to 20000 e (% of full scale) | at most 2 | 0.48 to 0.88 |
+| gain at 1000 e against 5618 e (%) | own row, within 10 | -2.7 to -10.2 (pending at fast) |
+| ENC estimate, 100 fF detector (e rms) | at most 200 (stretch 130) | 51.0 to 56.0 |
+| baseline sigma, 30 mismatch samples (mV) | at most 15 | 5.62 |
+| supply current, control idle (uA) | at most 40 | 31.4 |
+| loop phase margin, closed extracted pixel (degrees) | at least 60 | 61.6 to 69.4 |
+| overshoot over the reset ramp, 2 ns hit (%) | own row, at most 3 | -3.7 to -2.4 |
+| buffer gain at the peak | own row, at least 0.95 | 0.978 to 0.984 |
+| start-up to within 5 mV (us) | at most 200 | 46.4 to 59.7 |
+| MF discharge beyond the leakage (nA) | own rows | 0.54 to 0.65, 0.226 to 1.282 over 30 samples at tt and slow |
+| pseudo-hit of a control switch (e) | own row, at most 100 | 4.8 to 34.0 |
+| model against transistors, 5618 e peak (%) | at most 5 | 0.10 to 1.28, and 0.41 to 1.01 at 200 fF |
+| charge of the nominal hit over 30 samples (e) | own row, 5449 to 5787 | 3500 to 12523 (pending) |
+| residual 5 us after 20000 e (%) | stretch, at most 5 | 10.3 to 16.6 (missed) |
 
-The model's figures come from its command bench on the extracted core's block runs. The
-datasheet, doc/datasheet.rst, has every figure with its source and run, the model's
-parameters, the ENC sweep against detector capacitance, the linearity record and the plots.
-
-The ENC is an estimate: output noise from .noise, 1 kHz to 1 GHz, over the gain of a hit
-in the same run. The crossings of the specification's ranges are recorded in
-doc/crossings.rst, the attempts at missed rows in runs/attempts/, and every open item with
-its reason in signoff/pending. csa_core alone passes DRC, LVS and extraction in
-signoff/csa_core.toml, with 4.35 fF of wiring on in, 5.54 fF on out and 0.148 fF from in to
-out. Three planted faults (tests/cases/faults) are caught by `signoff run`: a buffer
-follower with its body on vdd (hit_amplitude), the vcasn diode at L=1 (the model's
-charge_loss) and an MR1 finger on in (LVS of csa_core).
+The pulse peaks 240 to 300 ns after a hit, because a 300 fF capacitor on the core's output
+keeps the loop damped with the buffer's 1 pF load. The datasheet, doc/datasheet.rst, gives
+every figure with its source and run, the supply step and leakage figures, the layout's
+matching and the open items. The review's findings and their repairs are in
+doc/design_review.rst, the design failures in doc/design_notes.rst, the crossings of the
+specification's ranges in doc/crossings.rst, the attempts at missed rows in runs/attempts/,
+and every open item with its reason in signoff/pending. csa_core alone passes DRC, LVS and
+extraction in signoff/csa_core.toml, with its own rows on the pixel's clean-source peak and
+peaking time at each corner. Three planted faults (tests/cases/faults) are caught by
+`signoff run`: a buffer follower with its body on vdd (hit_amplitude), the vcasn diode
+drawn 1.8 um wide (the model's charge_loss) and an MR1 unit on in (LVS of csa_core).
 
 ## Set-up and main job
 
