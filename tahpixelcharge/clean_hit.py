@@ -3,7 +3,7 @@ import sys
 
 import numpy
 
-from tahpixelcharge import measure
+from tahpixelcharge import figures, measure
 
 WIDE_START = 2e-6
 WIDE_WIDTH = 30e-9
@@ -55,12 +55,7 @@ def main(argv):
     if len(argv) != 1:
         sys.exit("usage: python3 -m tahpixelcharge.clean_hit")
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "hit_clean.txt")
-    try:
-        values = clean_hit_figures(path)
-    except measure.MeasurementError as error:
-        sys.exit("measurement failed: %s" % error)
-    for name, value in values.items():
-        print("%s = %.6g" % (name, value))
+    figures.report(lambda: clean_hit_figures(path))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from tahpixelcharge import measure
+from tahpixelcharge import figures, measure
 from tahpixelcharge.figures import HIT_START, HIT_WIDTH
 
 
@@ -187,12 +187,7 @@ BENCHES = {
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.exit("usage: python3 -m tahpixelcharge.disturbance %s" % "|".join(BENCHES))
-    try:
-        values = BENCHES[argv[1]]()
-    except measure.MeasurementError as error:
-        sys.exit("measurement failed: %s" % error)
-    for name, value in values.items():
-        print("%s = %.6g" % (name, value))
+    figures.report(BENCHES[argv[1]])
 
 
 if __name__ == "__main__":

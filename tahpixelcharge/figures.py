@@ -191,16 +191,21 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        sys.exit("usage: python3 -m tahpixelcharge.figures %s" % "|".join(BENCHES))
-    figures, *names = BENCHES[argv[1]]
+def report(compute):
+    """Print the figures that compute() returns, or exit non-zero when the measurement fails."""
     try:
-        values = figures(*[_run_file(name) for name in names])
+        values = compute()
     except measure.MeasurementError as error:
         sys.exit("measurement failed: %s" % error)
     for name, value in values.items():
         _print(name, value)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit("usage: python3 -m tahpixelcharge.figures %s" % "|".join(BENCHES))
+    figures, *names = BENCHES[argv[1]]
+    report(lambda: figures(*[_run_file(name) for name in names]))
 
 
 if __name__ == "__main__":
