@@ -423,7 +423,10 @@ the six crossings on the extracted core at commit 29992ad
 (``runs/crossings/run.sh build/crossings_final "hit hit_clean linearity noise reset loop
 control_switch"``). The loop and control_switch runs at ss 0 C 1.9 V, ss 70 C 1.7 V and ff 0
 C 1.7 V stopped on a bench name that the crossings configuration and the main one both
-held; that was mended after the run, and those six runs were not repeated.
+held. That was mended, and the two benches were rerun at all six crossings at commit
+0487b97 (``runs/crossings/run.sh build/crossings_rest "loop control_switch"``). The
+control's pseudo-hit is at most 48.1 e at every crossing (ff with high passives, turning on
+at 70 C).
 
 .. list-table::
    :header-rows: 1
@@ -443,7 +446,7 @@ held; that was mended after the run, and those six runs were not repeated.
      - -3.7
      - 50.9
      - 0.559
-     - not run
+     - 69.1
    * - ss, 70 C, 1.7 V
      - 109.1
      - 108.7
@@ -451,7 +454,7 @@ held; that was mended after the run, and those six runs were not repeated.
      - -4.4
      - 60.5
      - 0.615
-     - not run
+     - 68.6
    * - ff, 0 C, 1.7 V
      - 161.3
      - 159.9
@@ -459,7 +462,7 @@ held; that was mended after the run, and those six runs were not repeated.
      - -9.7
      - 46.8
      - 0.560
-     - not run
+     - 60.3
    * - ff, 70 C, 1.7 V
      - 157.8
      - 110.8
