@@ -1,12 +1,9 @@
-import os
 import sys
 
 import numpy
 
 from tahpixelcharge import figures, measure
 
-WIDE_START = 2e-6
-WIDE_WIDTH = 30e-9
 NARROW_START = 14e-6
 NARROW_WIDTH = 2e-9
 RAMP_FIT = (150e-9, 400e-9)
@@ -37,16 +34,14 @@ def reset_overshoot(time, voltage, start, stop=None, fit=RAMP_FIT):
 # FIGURES
 def clean_hit_figures(path):
     time, (out, probe, core) = measure.read_wrdata(path, 3)
-    charge = measure.hit_charge(time, probe, WIDE_START, WIDE_WIDTH)
+    charge, _baseline, height, peak_time, core_height = figures.hit_pulse(time, out, probe, core)
     narrow_charge = measure.hit_charge(time, probe, NARROW_START, NARROW_WIDTH)
-    _baseline, height, peak_time = measure.falling_pulse(time, out, WIDE_START, WIDE_START + 2e-6)
-    core_height = measure.falling_pulse(time, core, WIDE_START, WIDE_START + 2e-6)[1]
     return {
         "clean_peak_mv": 1e3 * height * measure.NOMINAL_HIT_E / charge,
         "clean_charge_e": charge,
         "clean_narrow_charge_e": narrow_charge,
         "clean_buffer_gain": height / core_height,
-        "clean_peaking_ns": 1e9 * (peak_time - WIDE_START),
+        "clean_peaking_ns": 1e9 * (peak_time - figures.HIT_START),
         "overshoot_pct": reset_overshoot(time, core, NARROW_START),
     }
 
@@ -54,8 +49,7 @@ def clean_hit_figures(path):
 def main(argv):
     if len(argv) != 1:
         sys.exit("usage: python3 -m tahpixelcharge.clean_hit")
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "hit_clean.txt")
-    figures.report(lambda: clean_hit_figures(path))
+    figures.report(lambda: clean_hit_figures(figures.run_file("hit_clean.txt")))
 
 
 if __name__ == "__main__":

@@ -9,10 +9,6 @@ from tahpixelcharge import figures, measure
 from tahpixelcharge.figures import HIT_START, HIT_WIDTH
 
 
-def _run_file(name):
-    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
-
-
 def _span(time, start, stop):
     inside = (time >= start) & (time <= stop)
     if numpy.count_nonzero(inside) < 2:
@@ -179,7 +175,7 @@ def leakage_figures(directory):
 
 
 BENCHES = {
-    "supply_step": lambda: supply_step_figures(_run_file("supply_step.txt")),
+    "supply_step": lambda: supply_step_figures(figures.run_file("supply_step.txt")),
     "leakage": lambda: leakage_figures(os.environ.get("SIGNOFF_DIR", ".")),
 }
 

@@ -9,7 +9,7 @@ HIT_START = 2e-6
 HIT_WIDTH = 30e-9
 
 
-def _run_file(name):
+def run_file(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
 
@@ -18,11 +18,17 @@ def _print(name, value):
 
 
 # HIT
-def hit_figures(path, start=HIT_START):
-    time, (out, probe, control, core) = measure.read_wrdata(path, 4)
-    charge = measure.hit_charge(time, probe, start, HIT_WIDTH)
+def hit_pulse(time, out, probe, core, start=HIT_START, width=HIT_WIDTH):
+    """Measured charge, out's baseline, height and peak time, and csa_out's height for one hit."""
+    charge = measure.hit_charge(time, probe, start, width)
     baseline, height, peak_time = measure.falling_pulse(time, out, start, start + 2e-6)
     core_height = measure.falling_pulse(time, core, start, start + 2e-6)[1]
+    return charge, baseline, height, peak_time, core_height
+
+
+def hit_figures(path, start=HIT_START):
+    time, (out, probe, control, core) = measure.read_wrdata(path, 4)
+    charge, baseline, height, peak_time, core_height = hit_pulse(time, out, probe, core, start)
     back = measure.return_time(time, out, baseline, height, peak_time, start)
     gain = height / charge
     return {
@@ -205,7 +211,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.exit("usage: python3 -m tahpixelcharge.figures %s" % "|".join(BENCHES))
     figures, *names = BENCHES[argv[1]]
-    report(lambda: figures(*[_run_file(name) for name in names]))
+    report(lambda: figures(*[run_file(name) for name in names]))
 
 
 if __name__ == "__main__":
