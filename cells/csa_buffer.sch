@@ -10,9 +10,9 @@ C {devices/ipin.sym} 0 -360 0 0 {name=p3 lab=in}
 C {devices/opin.sym} 0 -340 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 0 -320 0 0 {name=p5 lab=vbn}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M1
-W=320
+W=80
 L=0.18
-nf=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -23,15 +23,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -230 0 0 {name=l1 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l1 sig_type=std_logic lab=raised}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l3 sig_type=std_logic lab=drain}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 sig_type=std_logic lab=out}
-T {follower in its own well, 0.18 long for gain, wide so out rests 0.15 V or more below vdd} 240 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 sig_type=std_logic lab=raised}
+T {first follower in its own well, light load, so csa_out sees a small and nearly lossless gate} 240 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MC
-W=160
+W=40
 L=0.15
-nf=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,9 +48,9 @@ C {devices/lab_pin.sym} 620 -170 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l8 sig_type=std_logic lab=drain}
 T {drain bootstrap, holds M1's drain a fixed step above in, so M1 sees no change of VDS} 640 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M2
-W=250
+W=60
 L=1
-nf=25
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,9 +63,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l10 sig_type=std_logic lab=lbp}
-C {devices/lab_pin.sym} 1020 -170 0 0 {name=l11 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l11 sig_type=std_logic lab=raised}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {five diode copies, 5 uA, wide and in weak inversion to saturate near 0.08 V} 1040 -250 0 0 0.2 0.2 {}
+T {six diode copies, 1.2 uA} 1040 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPD
 W=50
 L=1
@@ -123,3 +123,41 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l22 sig_type=std_logic lab=lbp}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {MOS capacitor on the local line} 640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M3
+W=24
+L=0.3
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l26 sig_type=std_logic lab=raised}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l27 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l28 sig_type=std_logic lab=out}
+T {second follower in its own p-well tied to out, drives the 1 pF and brings out back near csa_out} 1040 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M4
+W=32
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l29 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {eight reference units, 8 uA, which also sets the fall rate of out} 1440 -50 0 0 0.2 0.2 {}

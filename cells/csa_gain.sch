@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 220 -830 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -770 0 0 {name=l2 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 180 -800 0 0 {name=l3 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -800 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {wide, near weak inversion for gm at 9.5 uA; 0.2 long so in rests low enough for the follower's source to stay saturated} 240 -850 0 0 0.2 0.2 {}
+T {wide, near weak inversion for gm at 9.5 uA; 0.2 long so in rests high enough for 20000 e of swing above the fold cascode} 240 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=M0
 W=40
 L=8
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 620 -370 0 0 {name=l978 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l979 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l980 sig_type=std_logic lab=vss}
 T {one long N unit as a diode, M0 copies it ten times} 640 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l981 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l982 sig_type=std_logic lab=vss}
-T {300 fF on out puts the loop's crossover near 2 MHz, below the phase that the follower's gate, lagging its 1 pF load, takes from the loop} 1040 -450 0 0 0.2 0.2 {}
+T {45 fF on out sets the crossover near 10 MHz, where the core and the buffer's gate keep 70 degrees} 1040 -450 0 0 0.2 0.2 {}

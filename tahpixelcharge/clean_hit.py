@@ -4,8 +4,12 @@ import numpy
 
 from tahpixelcharge import figures, measure
 
+SMALL_START = 8e-6
 NARROW_START = 14e-6
 NARROW_WIDTH = 2e-9
+# The nominal and the 1000 e pulse have their charges read over 5 us, because the pulses
+# are 6 us apart and the usual 10 us window would take in the next one.
+CHARGE_WINDOW = 5e-6
 RAMP_FIT = (150e-9, 400e-9)
 
 
@@ -34,11 +38,16 @@ def reset_overshoot(time, voltage, start, stop=None, fit=RAMP_FIT):
 # FIGURES
 def clean_hit_figures(path):
     time, (out, probe, core) = measure.read_wrdata(path, 3)
-    charge, _baseline, height, peak_time, core_height = figures.hit_pulse(time, out, probe, core)
+    charge, _baseline, height, peak_time, core_height = figures.hit_pulse(
+        time, out, probe, core, charge_window=CHARGE_WINDOW)
+    small_charge, _, small_height, _, _ = figures.hit_pulse(
+        time, out, probe, core, SMALL_START, charge_window=CHARGE_WINDOW)
     narrow_charge = measure.hit_charge(time, probe, NARROW_START, NARROW_WIDTH)
     return {
         "clean_peak_mv": 1e3 * height * measure.NOMINAL_HIT_E / charge,
         "clean_charge_e": charge,
+        "clean_small_charge_e": small_charge,
+        "small_hit_gain_pct": measure.spread_percent(small_height / small_charge, height / charge),
         "clean_narrow_charge_e": narrow_charge,
         "clean_buffer_gain": height / core_height,
         "clean_peaking_ns": 1e9 * (peak_time - figures.HIT_START),

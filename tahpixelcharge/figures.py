@@ -18,9 +18,9 @@ def _print(name, value):
 
 
 # HIT
-def hit_pulse(time, out, probe, core, start=HIT_START, width=HIT_WIDTH):
+def hit_pulse(time, out, probe, core, start=HIT_START, width=HIT_WIDTH, charge_window=10e-6):
     """Measured charge, out's baseline, height and peak time, and csa_out's height for one hit."""
-    charge = measure.hit_charge(time, probe, start, width)
+    charge = measure.hit_charge(time, probe, start, width, long=charge_window)
     baseline, height, peak_time = measure.falling_pulse(time, out, start, start + 2e-6)
     core_height = measure.falling_pulse(time, core, start, start + 2e-6)[1]
     return charge, baseline, height, peak_time, core_height

@@ -69,8 +69,8 @@ def run_bench(name, path, header, netlist, extra=""):
     return run_deck(name, text)
 
 
-def hit(name, header, netlist, extra=""):
-    folder = run_bench(name, "benches/hit.sp", header, netlist, extra)
+def hit(name, header, netlist, extra="", deck="benches/hit.sp"):
+    folder = run_bench(name, deck, header, netlist, extra)
     return figures.hit_figures(os.path.join(folder, "hit.txt"))
 
 

@@ -12,6 +12,7 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech
 SWEEP_LOW_C = 0.0
 SWEEP_HIGH_C = 70.0
 SIDE_STEP_C = 1.0
+HIT_DECK = "benches/spread_hit.sp"
 
 
 # HEADERS
@@ -73,15 +74,28 @@ def switching_points(temperatures, from_idle, from_active, supply):
     return turn_on, turn_off, always_idle
 
 
+def equal_charges(charges, reference, tolerance_pct=0.1):
+    """Charge farthest from the reference hit's, in percent of it, keeping its sign.
+
+    Every hit of the spread must carry the reference's charge, because the gain moves a
+    little with the charge. A hit further off than tolerance_pct fails the measurement.
+    """
+    worst = measure.worst_spread(measure.spread_percent(charge, reference) for charge in charges)
+    if abs(worst) > tolerance_pct:
+        raise measure.MeasurementError("a hit's charge is %+.2f%% off the reference's %.0f e" % (worst, reference))
+    return worst
+
+
 def forced_hit(name, header, netlist, temperature, state, supply):
-    result = simulate.hit(name, at_temperature(header, temperature), netlist, simulate.nodeset(state, supply))
+    result = simulate.hit(name, at_temperature(header, temperature), netlist, simulate.nodeset(state, supply),
+                          HIT_DECK)
     if simulate.is_active(result["control_end_v"]) != (state == "active"):
         raise SimulationError("%s: forced %s, but the control ended at %.3f V" % (name, state, result["control_end_v"]))
-    return result["gain_uv_per_e"]
+    return result
 
 
 def spread_figures(header, netlist, temperature, supply):
-    reference = simulate.hit("reference", kit_header("tt", 27.0, 1.8), netlist)
+    reference = simulate.hit("reference", kit_header("tt", 27.0, 1.8), netlist, deck=HIT_DECK)
     if simulate.is_active(reference["control_end_v"]):
         raise SimulationError("the control is active in the typical reference hit")
     nominal = mos_header(header)
@@ -96,15 +110,16 @@ def spread_figures(header, netlist, temperature, supply):
         "control_idle": float(always_idle),
         "control_active_at_corner": float(warmed_up_active),
     }
+    hits = {}
     try:
-        gain = forced_hit("corner", header, netlist, temperature, corner_state, supply)
+        hits["corner"] = forced_hit("corner", header, netlist, temperature, corner_state, supply)
     except SimulationError:
         # Close to a switching point the sweep can miss a slow flip of the latch, so the
         # corner takes the other state if the first does not hold.
         corner_state = "idle" if corner_state == "active" else "active"
         values["control_active_at_corner"] = float(corner_state == "active")
-        gain = forced_hit("corner", header, netlist, temperature, corner_state, supply)
-    mos_gain = forced_hit("corner_nominal", nominal, netlist, temperature, corner_state, supply)
+        hits["corner"] = forced_hit("corner", header, netlist, temperature, corner_state, supply)
+    hits["mos"] = forced_hit("corner_nominal", nominal, netlist, temperature, corner_state, supply)
 
     if switches:
         values.update(turn_on_c=turn_on, turn_off_c=turn_off, band_c=turn_on - turn_off)
@@ -114,21 +129,25 @@ def spread_figures(header, netlist, temperature, supply):
         for state, end in (("idle", SWEEP_LOW_C), ("active", SWEEP_HIGH_C)):
             found = numpy.interp(end, temperatures, from_idle) < supply / 2
             sides[state] = (end, "active" if found else "idle")
-    side_gains = {}
     for side, (side_temperature, state) in sides.items():
-        side_gains[side] = forced_hit(side + "_side", header, netlist, side_temperature, state, supply)
-        side_gains["mos_" + side] = forced_hit(side + "_side_nominal", nominal, netlist, side_temperature,
-                                               state, supply)
+        hits[side] = forced_hit(side + "_side", header, netlist, side_temperature, state, supply)
+        hits["mos_" + side] = forced_hit(side + "_side_nominal", nominal, netlist, side_temperature,
+                                         state, supply)
 
+    reference_charge = reference["charge_e"]
+    charge_pct = equal_charges([hit["charge_e"] for hit in hits.values()], reference_charge)
     reference_gain = reference["gain_uv_per_e"]
+    gains = {name: hit["gain_uv_per_e"] for name, hit in hits.items()}
     values.update(
-        gain_pct=measure.spread_percent(gain, reference_gain),
-        mos_gain_pct=measure.spread_percent(mos_gain, reference_gain),
-        idle_side_pct=measure.spread_percent(side_gains["idle"], reference_gain),
-        active_side_pct=measure.spread_percent(side_gains["active"], reference_gain),
-        mos_idle_side_pct=measure.spread_percent(side_gains["mos_idle"], reference_gain),
-        mos_active_side_pct=measure.spread_percent(side_gains["mos_active"], reference_gain),
+        gain_pct=measure.spread_percent(gains["corner"], reference_gain),
+        mos_gain_pct=measure.spread_percent(gains["mos"], reference_gain),
+        idle_side_pct=measure.spread_percent(gains["idle"], reference_gain),
+        active_side_pct=measure.spread_percent(gains["active"], reference_gain),
+        mos_idle_side_pct=measure.spread_percent(gains["mos_idle"], reference_gain),
+        mos_active_side_pct=measure.spread_percent(gains["mos_active"], reference_gain),
         reference_gain_uv_per_e=reference_gain,
+        reference_charge_e=reference_charge,
+        charge_spread_pct=charge_pct,
     )
     return values
 

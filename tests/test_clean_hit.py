@@ -24,10 +24,13 @@ def pulse_current(time, start, width, charge_e):
     return current
 
 
-def write_record(path, charge_e=5618.0, narrow_e=5618.0, core_depth=0.2, buffer_gain=0.8, bump=0.01):
+def write_record(path, charge_e=5618.0, narrow_e=5618.0, core_depth=0.2, buffer_gain=0.8, bump=0.01,
+                 small_e=1000.0, small_depth=0.2 / 5.618):
     time = numpy.arange(round(24.1e-6 / STEP)) * STEP
-    probe = pulse_current(time, 2e-6, 30e-9, charge_e) + pulse_current(time, 14e-6, 2e-9, narrow_e)
-    core = ramp_pulse(time, 2e-6, core_depth, 0.0) + ramp_pulse(time, 14e-6, 0.1, bump) - BASELINE
+    probe = (pulse_current(time, 2e-6, 30e-9, charge_e) + pulse_current(time, 8e-6, 30e-9, small_e)
+             + pulse_current(time, 14e-6, 2e-9, narrow_e))
+    core = (ramp_pulse(time, 2e-6, core_depth, 0.0) + ramp_pulse(time, 8e-6, small_depth, 0.0)
+            + ramp_pulse(time, 14e-6, 0.1, bump) - 2 * BASELINE)
     out = 1.6 + buffer_gain * (core - BASELINE)
     columns = []
     for signal in (out, probe, core):
@@ -74,6 +77,31 @@ def test_figures_keep_the_pulses_apart(tmp_path):
     assert values["clean_charge_e"] == pytest.approx(5618.0, rel=1e-3)
     assert values["clean_narrow_charge_e"] == pytest.approx(4000.0, rel=1e-3)
     assert values["overshoot_pct"] == pytest.approx(-5.0, abs=1e-4)
+
+
+# SMALL HIT
+def test_small_hit_gain_of_a_known_record(tmp_path):
+    values = clean_hit.clean_hit_figures(write_record(tmp_path / "hit_clean.txt", small_depth=0.9 * 0.2 / 5.618))
+    assert values["clean_small_charge_e"] == pytest.approx(1000.0, rel=1e-3)
+    assert values["small_hit_gain_pct"] == pytest.approx(-10.0, abs=0.05)
+
+
+@pytest.mark.parametrize("charge_e, small_e, small_depth, expected", [
+    (5618.0, 500.0, 0.2 / 5.618, 100.0),
+    (2809.0, 1000.0, 0.2 / 5.618, -50.0),
+    (5618.0, 1000.0, 1.2 * 0.2 / 5.618, 20.0),
+])
+def test_small_hit_gain_is_each_height_over_its_own_charge(tmp_path, charge_e, small_e, small_depth, expected):
+    path = write_record(tmp_path / "hit_clean.txt", charge_e=charge_e, small_e=small_e, small_depth=small_depth)
+    values = clean_hit.clean_hit_figures(path)
+    assert values["clean_charge_e"] == pytest.approx(charge_e, rel=1e-3)
+    assert values["clean_small_charge_e"] == pytest.approx(small_e, rel=1e-3)
+    assert values["small_hit_gain_pct"] == pytest.approx(expected, abs=0.1)
+
+
+def test_record_without_the_small_pulse_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        clean_hit.clean_hit_figures(write_record(tmp_path / "hit_clean.txt", small_e=0.0, small_depth=0.0))
 
 
 def test_missing_record_fails(tmp_path):

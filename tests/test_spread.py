@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from tahpixelcharge import simulate, spread
+from tahpixelcharge import measure, simulate, spread
 
 SUPPLY = 1.9
 TEMPERATURES = numpy.arange(0.0, 71.0, 1.0)
@@ -42,6 +42,24 @@ def test_a_control_active_when_cold_is_not_taken_for_the_hot_one():
     assert not always_idle
 
 
+# EQUAL CHARGES
+@pytest.mark.parametrize("charges", [[5618.0, 5612.4, 5620.8], [5620.8, 5618.0, 5612.4]])
+def test_the_charge_farthest_from_the_reference_keeps_its_sign(charges):
+    assert spread.equal_charges(charges, 5618.0) == pytest.approx(-0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("charges", [[5618.0, 5061.0], [6624.0, 5618.0]])
+def test_a_hit_of_another_charge_fails(charges):
+    with pytest.raises(measure.MeasurementError, match="off the reference"):
+        spread.equal_charges(charges, 5618.0)
+
+
+@pytest.mark.parametrize("charges", [[], [5618.0, 0.0], [5618.0, float("nan")]])
+def test_missing_or_garbled_charges_fail(charges):
+    with pytest.raises(measure.MeasurementError):
+        spread.equal_charges(charges, 5618.0)
+
+
 def test_nominal_header_replaces_both_passive_sections():
     header = "\n".join([
         ".include /kit/continuous/parameters_fet_ss.spice",
@@ -79,6 +97,15 @@ def test_a_drawn_core_replaces_the_hand_written_one(tmp_path):
     assert ".include spice/csa_core.spice" not in body
     assert ".include spice/csa_pixel.spice" in body
     assert ".include benches/fixture.sp" in body
+
+
+def test_the_spread_hit_keeps_its_ideal_source(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt csa_core vdd vss in out fold vcasn vbp ctl\n.ends\n")
+    body = simulate.deck_body(spread.HIT_DECK, str(netlist))
+    assert ".include spice/csa_core.spice" not in body
+    assert "xinjector vinj in drive 0 injector" in body
+    assert "wrdata hit.txt v(out) i(vprobe) v(xbench.xpixel.ctl) v(xbench.xpixel.csa_out)" in body
 
 
 def test_a_schematic_netlist_keeps_the_hand_written_core(tmp_path):

@@ -25,14 +25,16 @@ xdut vdd 0 in out vbn csa_buffer
 cload out 0 1p
 
 * SOURCE COPY
-* Its output is forced, first to the rest level and then 0.5 V lower, so the ratio of the
-* two supply currents shows how far the current source is from saturation at rest. A sweep
-* of the forced output then finds the drop across the source at which its current is 5%
-* below the current with 0.5 V across it, and the margin is the rest drop beyond that.
+* The first follower's current source sits inside the cell, so a copy of it (its six units
+* and the five-unit diode of the local gate line, fed at 1 uA) has its drain swept here.
+* The knee is the drop across the source at which its current is 5% below its current with
+* 0.5 V across it, and the margin is the drop at rest (vdd - raised) beyond that knee.
+* The copy must follow M2 and MPD of csa_buffer.
 vdds vdds 0 {vdd}
-vins ins 0 dc 1
-vouts outs 0 dc 1
-xduts vdds 0 ins outs vbn csa_buffer
+irefs lbps 0 1u
+xdiodes lbps lbps vdds vdds sky130_fd_pr__pfet_01v8 L=1 W=50 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xsources drains lbps vdds vdds sky130_fd_pr__pfet_01v8 L=1 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+vdrains drains 0 dc 1
 
 * NOISE COPY
 * The copy is fed from ideal sources set to the operating point above. This
@@ -51,42 +53,36 @@ op
 let vsup = v(vdd)
 let in_rest = v(in)
 let out_rest = v(out)
-let vsd_source = vsup - out_rest
-let vsg_follower = out_rest - in_rest
+let vsd_source = vsup - v(xdut.raised)
+let vsg_follower = v(xdut.raised) - in_rest
+let shift = out_rest - in_rest
 let idd = -i(vdd) * 1e6
 let vbn_rest = v(vbn)
 echo "in_rest_v = $&in_rest"
 echo "out_rest_v = $&out_rest"
 echo "vsg_follower_v = $&vsg_follower"
 echo "vsd_source_v = $&vsd_source"
+echo "shift_v = $&shift"
 echo "idd_ua = $&idd"
 set in_rest = $&in_rest
 set vbn_rest = $&vbn_rest
 set out_rest = $&out_rest
 set supply = $&vsup
+set vsd_rest = $&vsd_source
 
 * SOURCE SATURATION
-alter vins dc = $in_rest
-alter vouts dc = $out_rest
-op
-let isource_rest = -i(vdds)
-set isource_rest = $&isource_rest
-let out_low = $out_rest - 0.5
-set out_low = $&out_low
-alter vouts dc = $out_low
-op
-let source_ratio = $isource_rest / (-i(vdds))
-echo "source_ratio = $&source_ratio"
-let out_top = $supply - 0.02
-set out_top = $&out_top
-dc vouts $out_low $out_top 0.002
-let isource = -i(vdds)
-let vsd = $supply - v(outs)
-let out_deep = $supply - 0.6
+let drain_low = $supply - 0.6
+set drain_low = $&drain_low
+dc vdrains $drain_low $supply 0.002
+let isource = -i(vdrains)
+let vsd = $supply - v(drains)
 meas dc isat find isource when vsd=0.5
+meas dc isource_rest find isource when vsd=$vsd_rest
+let source_ratio = isource_rest / isat
+echo "source_ratio = $&source_ratio"
 let knee = 0.95 * isat
 meas dc vsd_knee find vsd when isource=knee
-let source_margin = $supply - $out_rest - vsd_knee
+let source_margin = $vsd_rest - vsd_knee
 echo "source_knee_v = $&vsd_knee"
 echo "source_margin_v = $&source_margin"
 
