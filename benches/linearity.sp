@@ -9,10 +9,10 @@ xbench vdd in out sensed_pixel
 
 * INJECTION
 * One hit every 12 us, each 30 ns long. The injector turns on late and its efficiency moves
-* with the corner, so three drives sit near 1000 e, where the gain is read between the two
-* hits around it, and the end drives reach past 1000 and 20000 e of measured charge at every
-* corner and crossing, and the measurement fails where they do not. Two top drives let the
-* fit stop at the first hit beyond 20000 e wherever the injector is strong.
+* with the corner, so three drives sit near 1000 e and the end drives reach past 1000 and
+* 20000 e of measured charge at every corner and crossing, and the measurement fails where
+* they do not. Two top drives let the fit stop at the first hit beyond 20000 e wherever the
+* injector is strong.
 xinjector vinj probe drive hold injector
 vprobe probe in 0
 ipulse drive 0 pwl(0 0 2u 0 2.001u 0.6u 2.03u 0.6u 2.031u 0

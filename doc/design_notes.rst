@@ -328,3 +328,47 @@ With the new buffer the control at fast switches near the top of the range, and 
 operating point solved the control idle while power-up left it active, so the bench
 refused to print. The node sets now include ctl itself, and the operating point keeps the
 state that power-up reached (55.6 e at fast, extracted).
+
+A follower on 1 pF takes its load's phase at any size
+------------------------------------------------------
+
+Without CC the loop had 48.6 degrees at 3 MHz with the 320 um follower, and the loop gain
+dipped to -162 degrees near 1 MHz. The follower runs in deep weak inversion (its gate over
+its own current crosses near 30 MHz), so its source lags the 1 pF well below the loop's
+crossover, and its gate then draws a current that leads its voltage by less than 90
+degrees: a capacitance of several hundred fF with a negative conductance of -8.6 uS at 10
+MHz (input admittance runs of the buffer alone, schematic). That effective load is about
+CL times the frequency over the follower's transit frequency, whatever its width, and a
+resistor between source and load only isolates it above 1/(2 pi R CL), where out itself
+gets slow (41 kohm gave 67.7 degrees but out peaked at 277 ns). We keep the 1 pF off the
+first follower with a second one (next notes).
+
+A dense follower took the swing of large hits
+---------------------------------------------
+
+A 20 um follower has a transit frequency high enough, but it needs 0.2 V more gate drive,
+so we first lowered in with a 0.5 um M1. At tt, slow and fast the loop had 68 to 72 degrees
+at 8 to 11 MHz, and the hit peaked in 84 to 90 ns, but INL rose to 2.3, 9.1 and 3.8%,
+because csa_out then rested 0.64 V above vss at slow and a 20000 e hit drove it into the
+fold cascode. MF's tap also ran out of room there (0.16 nA at slow, 0.48 nA with MF 0.25
+um long). We put M1 back at 0.2 um and MF at 0.5 um, and built the buffer from two
+followers instead, a pMOS one that lifts csa_out into a small node and an nMOS one in its
+own p-well that brings it back down to drive the 1 pF (INL 0.24, 0.80 and 0.19%, schematic).
+
+A wide bootstrap device reached the load through the follower's drain
+-------------------------------------------------------------------
+
+With a 10 um follower and a 40 um MC, the buffer's negative input conductance was nearly
+three times that of a 5 um MC, and the loop lost 4.5 degrees at tt. MC's gate follows its source on the
+follower's drain, and that drain sees the 1 pF through the follower's drain junction, so
+MC's own gate capacitance lagged like the follower's. MC is now half the first follower's
+width, and the first follower drives no load of its own.
+
+The buffer bench read the sink for the source
+---------------------------------------------
+
+The first block bench for the two followers swept the copy's input and took the change of
+its supply current as the first follower's source current. That current also held the
+second follower's sink, whose output conductance moved it by more than the 5% the knee is
+read at, and the margin came out at -0.37 V. The bench now sweeps a copy of the source and
+its local gate diode alone, which must follow M2 and MPD of csa_buffer.

@@ -302,7 +302,7 @@ review, with runs outside CI on the extracted core (an ideal current source, hit
 RC10. The repairs changed the architecture (input device length, the buffer, an output
 capacitor, MF's length and current, the core's ports), so the repaired design was read once
 more by a reviewer with no part in it (RF rows below). Figures are from the sign-off run of
-.ci/run on a clean clone at CI_COMMIT with csa_core extracted, unless a row says otherwise.
+.ci/run on a clean clone at b96c9a5 with csa_core extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -320,8 +320,8 @@ more by a reviewer with no part in it (RF rows below). Figures are from the sign
      - blocking
      - Margin from a damped loop and a buffer that passes the signal (RC2, RC3), and Cf
        drawn at 1.45 um, since the drawn coupling from in to the feedback side adds 0.27
-       fF to it. The ideal pulse gives CLEAN_TT mV at tt, CLEAN_0C and CLEAN_70C mV at 0
-       and 70 C, and CLEAN_MISMATCH mV over 30 samples. The aim of 130 mV at tt is met.
+       fF to it. The ideal pulse gives 129.8 to 134.0 mV at tt from 0 to 70 C, and 121.0 to
+       141.9 mV over 30 samples. The aim of 130 mV at tt is met.
      - hit_clean bench, rows clean_hit_amplitude (tt at 0, 27 and 70 C) and
        clean_hit_mismatch (30 samples); the locked hit_amplitude stays on the mirror's hit
    * - RC2
@@ -334,8 +334,8 @@ more by a reviewer with no part in it (RF rows below). Figures are from the sign
        and the follower runs on 5 uA. csa_core now has the feedback side of its output on
        its own port, and the loop bench opens the closed, extracted pixel between out and
        feedback, above the core, with a voltage and a current injection (Middlebrook's
-       method). Phase margin LOOP_TT, LOOP_SLOW and LOOP_FAST degrees at tt, slow and
-       fast, overshoot OVER_TT, OVER_SLOW and OVER_FAST %.
+       method). Phase margin 61.6 to 69.4 degrees over tt, slow and fast, overshoot -3.7
+       to -2.4%.
      - loop bench (locked loop_stability) at every corner and crossing, hit_clean bench
        (row overshoot), tests of the double-injection formula on a loaded loop of known
        gain
@@ -347,7 +347,7 @@ more by a reviewer with no part in it (RF rows below). Figures are from the sign
        drain is held a fixed step above in by MC (a 0.15 um device with its gate on in), so
        it sees no change of its drain voltage. The source M2 is five weak-inversion units
        on a local gate line from a copy of the reference unit, with its own MOS capacitor.
-       The buffer gain is BUF_TT, BUF_SLOW and BUF_FAST, and the source's margin over its
+       The buffer gain is 0.978 to 0.984 over the corners, and the source's margin over its
        95% knee is 66 mV at slow (block bench, schematic).
      - hit_clean bench (row buffer_gain), buffer block bench (source_margin_v)
    * - RC4
@@ -364,7 +364,7 @@ more by a reviewer with no part in it (RF rows below). Figures are from the sign
      - MF's current is near 0.59 nA (0.5 um long, a 12.5 nA tap at 1:20), so its
        small-signal time constant is longer. The linearity bench reads the gain between
        the two hits around 1000 e and refuses hits more than a factor of two away. The
-       gain at 1000 e is SMALL_TT, SMALL_SLOW and SMALL_FAST % from the gain at 5618 e.
+       gain at 1000 e is -2.7 to -10.2% from the gain at 5618 e over the corners.
      - linearity bench (row small_hit_gain), tests of the interpolation
    * - RC6
      - csa_core's own configuration could not fail on function (10 fF load, ideal vcasn,
@@ -402,7 +402,7 @@ more by a reviewer with no part in it (RF rows below). Figures are from the sign
      - moderate
      - Cin, p1 and p2 are fitted so that the model's pulse matches the transistors'
        small-signal pulse on both detectors, and the bench runs its own hit with 100 fF
-       more on in. The model is within MODEL_100 % at 100 fF and MODEL_200 % at 200 fF.
+       more on in. The model is within 1.28% at 100 fF and 1.01% at 200 fF.
      - model bench (rows model_agreement and model_agreement_200f, figure cf_fitted_ff)
    * - RC10
      - A supply step reaches in through M1's source and the detector, and leakage beyond

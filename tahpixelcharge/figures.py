@@ -58,7 +58,6 @@ def linearity_figures(path, starts=LINEARITY_STARTS):
     low, high = measure.bracketing_hits(charges)
     return {
         "inl_pct": inl,
-        "small_hit_gain_pct": measure.small_hit_gain_percent(charges, peaks),
         "charge_low_e": low,
         "charge_high_e": high,
         "peak_high_mv": 1e3 * peaks[charges.index(high)],

@@ -134,37 +134,6 @@ def inl_percent(charges, peaks, span=LINEAR_RANGE_E):
     return 100.0 * numpy.max(numpy.abs(residual)) / full_scale
 
 
-def gain_at(charges, peaks, charge):
-    """Peak over charge at `charge`, interpolated linearly in charge between the two hits around it.
-
-    Both hits must lie within a factor of two of `charge`, so a hit that the injector barely
-    delivered does not set the figure.
-    """
-    charges = numpy.asarray(charges, dtype=float)
-    peaks = numpy.asarray(peaks, dtype=float)
-    if charges.size != peaks.size or charges.size < 2:
-        raise MeasurementError("the gain needs (charge, peak) pairs")
-    below = charges <= charge
-    above = charges >= charge
-    if not below.any() or not above.any():
-        raise MeasurementError("no hits on both sides of %.0f e" % charge)
-    low = numpy.flatnonzero(below)[numpy.argmax(charges[below])]
-    high = numpy.flatnonzero(above)[numpy.argmin(charges[above])]
-    if charges[low] < charge / 2 or charges[high] > charge * 2:
-        raise MeasurementError("the hits around %.0f e (%.0f and %.0f e) are too far from it"
-                               % (charge, charges[low], charges[high]))
-    gains = peaks / charges
-    if low == high:
-        return float(gains[low])
-    share = (charge - charges[low]) / (charges[high] - charges[low])
-    return float(gains[low] + share * (gains[high] - gains[low]))
-
-
-def small_hit_gain_percent(charges, peaks, small=LINEAR_RANGE_E[0], nominal=NOMINAL_HIT_E):
-    """Gain at the small end of the range against the gain at the nominal hit, in percent."""
-    return 100.0 * (gain_at(charges, peaks, small) / gain_at(charges, peaks, nominal) - 1.0)
-
-
 # NOISE
 def enc_electrons(noise_rms_volts, gain_volts_per_electron):
     if not (noise_rms_volts > 0 and gain_volts_per_electron > 0):

@@ -145,7 +145,6 @@ def write_linearity(folder, charges, gain=24e-6):
 def test_linearity_reports_the_bracketing_hits(tmp_path, charges):
     values = figures.linearity_figures(str(write_linearity(tmp_path, charges)))
     assert values["charge_low_e"] == pytest.approx(600.0, rel=0.01)
-    assert values["small_hit_gain_pct"] == pytest.approx(0.0, abs=0.5)
     assert values["charge_high_e"] == pytest.approx(21000.0, rel=0.01)
     assert values["peak_high_mv"] == pytest.approx(24e-3 * 21000.0, rel=0.01)
     assert values["inl_pct"] < 0.5

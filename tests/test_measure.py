@@ -165,35 +165,6 @@ def test_inl_needs_three_pairs():
         measure.inl_percent([1000, 2000], [0.1, 0.2])
 
 
-def test_gain_at_interpolates_between_the_two_hits_around_it():
-    charges = [500.0, 2000.0, 5000.0, 8000.0]
-    peaks = [charge * gain for charge, gain in zip(charges, [10e-6, 16e-6, 20e-6, 21e-6])]
-    assert measure.gain_at(charges, peaks, 1000.0) == pytest.approx(12e-6)
-    assert measure.gain_at(charges, peaks, 5618.0) == pytest.approx(20e-6 + 618.0 / 3000.0 * 1e-6)
-    assert measure.gain_at(charges, peaks, 5000.0) == pytest.approx(20e-6)
-
-
-@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 1, 0, 2]])
-def test_small_hit_gain_is_negative_when_small_hits_lose(order):
-    charges = numpy.array([500.0, 1500.0, 5618.0, 20500.0])[order]
-    gains = numpy.array([16e-6, 18e-6, 20e-6, 20e-6])[order]
-    # At 1000 e the gain is 17 uV/e, 15% below the 20 uV/e of the nominal hit.
-    assert measure.small_hit_gain_percent(charges, charges * gains) == pytest.approx(-15.0)
-
-
-@pytest.mark.parametrize("charges", [[300.0, 1500.0, 5618.0], [800.0, 2500.0, 5618.0]])
-def test_gain_at_refuses_hits_far_from_the_charge(charges):
-    charges = numpy.array(charges)
-    with pytest.raises(measure.MeasurementError):
-        measure.gain_at(charges, charges * 20e-6, 1000.0)
-
-
-def test_small_hit_gain_needs_a_hit_below_the_small_end():
-    charges = numpy.array([1200.0, 5618.0, 20500.0])
-    with pytest.raises(measure.MeasurementError):
-        measure.small_hit_gain_percent(charges, charges * 20e-6)
-
-
 # NOISE
 def test_enc_is_noise_over_gain():
     assert measure.enc_electrons(2.0e-3, 20e-6) == pytest.approx(100.0)

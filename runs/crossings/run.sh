@@ -12,13 +12,14 @@ benches=${2:-"gain_block buffer_block control_block hit linearity noise reset lo
 mkdir -p "$output"
 
 # ONE CROSSING
-# Each crossing runs in a configuration of its own name, so its folders are its own.
+# Each crossing runs in a configuration of its own name, so its folders are its own. The
+# crossings are corners only, so no bench runs its mismatch samples there.
 run_crossing() {
     local crossing=$1
     local copy=$output/$crossing.toml
     sed "1s/^name = \"\(.*\)\"/name = \"\1_$crossing\"/" runs/crossings/crossings.toml > "$copy"
     for bench in $benches; do
-        timeout 1800 signoff sim "$copy" "$bench" --corner "$crossing" "${mode[@]}" > "$output/$crossing.$bench.log" 2>&1
+        timeout 1800 signoff sim "$copy" "$bench" --corner "$crossing" --samples 0 "${mode[@]}" > "$output/$crossing.$bench.log" 2>&1
         echo "exit $?" >> "$output/$crossing.$bench.log"
     done
 }
