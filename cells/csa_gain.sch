@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 620 -370 0 0 {name=l978 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l979 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l980 sig_type=std_logic lab=vss}
 T {one long N unit as a diode, M0 copies it ten times} 640 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l981 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l982 sig_type=std_logic lab=vss}
-T {45 fF on out sets the crossover near 10 MHz, where the core and the buffer's gate keep 70 degrees} 1040 -450 0 0 0.2 0.2 {}
+T {40 fF on out sets the crossover near 9 MHz, where the core and the buffer's gate keep 70 degrees} 1040 -450 0 0 0.2 0.2 {}

@@ -13,7 +13,12 @@ proc rect {layer x1 y1 x2 y2} {
 proc around {layer x y hx hy} { rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] }
 
 proc via1 {x y {hx 0.13} {hy 0.16}} { around m1 $x $y $hx $hy ; around m2 $x $y 0.16 0.13 ; around via1 $x $y 0.13 0.13 }
-proc via2 {x y} { around m2 $x $y 0.185 0.185 ; around m3 $x $y 0.2 0.2 ; around via2 $x $y 0.14 0.14 }
+# Every via2 extends the met3 column at its x.
+proc via2 {x y} {
+    global reach
+    around m2 $x $y 0.185 0.185 ; around m3 $x $y 0.2 0.2 ; around via2 $x $y 0.14 0.14
+    lappend reach($x) $y
+}
 proc via3 {x y} { around m3 $x $y 0.25 0.25 ; around m4 $x $y 0.2 0.2 ; around via3 $x $y 0.16 0.16 }
 proc hrun {layer x1 x2 y {half 0.13}} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
 proc drop {x y} { via1 $x $y ; via2 $x $y }
@@ -58,7 +63,8 @@ proc tie {name side} {
     global dev
     lassign $dev($name) xl xr yt yb cx cy w l
     set xs [sd $name $side]
-    set inner [expr {$side eq "l" ? $xs + 0.115 + 0.3 : $xs - 0.115 - 0.3}]
+    set reach [expr {min(0.3, $l - 0.125)}]
+    set inner [expr {$side eq "l" ? $xs + 0.115 + $reach : $xs - 0.115 - $reach}]
     rect m1 [expr {$side eq "l" ? $xs - 0.115 : $xs + 0.115}] [expr {$cy + $w / 2.0 - 0.3}] $inner [expr {$yt + 0.115}]
 }
 
@@ -67,6 +73,12 @@ proc short {name} {
     global dev
     lassign $dev($name) xl xr yt yb cx cy w l
     rect m1 [expr {$xl - 0.115}] [expr {$cy - $w / 2.0 + 0.2}] [expr {$xr + 0.115}] [expr {$yt + 0.115}]
+}
+
+# Shorted dummy up to its tap row
+proc lift {name y} {
+    global dev
+    rect m1 [expr {[sd $name l] - 0.115}] [pad $name t] [expr {[sd $name r] + 0.115}] $y
 }
 
 # Series link to the next unit
@@ -94,7 +106,6 @@ proc gates {y names {columns {}}} {
 
 proc strips {names side} { lmap n $names { sd $n $side } }
 proc heads {names} { lmap n $names { centre $n } }
-proc column {net y1 y2} { global col ; rect m3 [expr {$col($net) - 0.2}] $y1 [expr {$col($net) + 0.2}] $y2 }
 
 # Tap row
 proc taprow {kind x1 x2 y} {
@@ -106,40 +117,44 @@ proc taprow {kind x1 x2 y} {
     rect m1 [expr {$x1 + 0.14}] [expr {$y - 0.145}] [expr {$x2 - 0.14}] [expr {$y + 0.145}]
 }
 
-# MARGIN COLUMNS
-set x0 5.0
+# SIZES AND COLUMNS
+# The met3 columns run over the devices in one group, which reaches the top rows over MPB and MRC.
+set x0 0.3
+set width 71.5
 set in_l 0.2                ;# M1, MR1 and their dummies
 set md_l 0.5                ;# MF, MD1 to MD20 and their dummies
-set cc_w 12.1
+set cc_w 4.3
 set md_pitch [expr {$md_l + 1.0}]
-set right 69.0
-foreach net {vgf vfg vsink vss} x {1.0 1.8 2.6 3.4} { set col(l$net) $x }
-foreach net {vss vbnf vsink tapn rin rfold fold out vdd} { set col($net) $right ; set right [expr {$right + 0.8}] }
-set width [expr {$right + 0.2}]
+foreach net {fold vss out rfold tapn vgf rin vsink} x {48.6 49.4 50.3 51.1 51.9 52.7 53.5 54.3} { set col($net) $x }
+set col(vfg) 58.5
+set col(vbnf) 62.0
+set col(vdd) 6.0
+set col(vss2) 56.6
 
 # INPUT PAIR SINK ARRAY
 # M0 (A, 10 units) and MR0 (B, 5 units) of 4/8 in three rows, A A B A A / B A B A B /
 # A A B A A, so that both centroids sit on the middle unit. Every row ends in a dummy.
-foreach cy {3.5 8.8 14.1} pattern {AABAA BABAB AABAA} r {0 1 2} {
-    set units [row s$r. n 4 8 $cy $x0 9.0 7]
+foreach cy {2.95 8.05 13.15} pattern {AABAA BABAB AABAA} r {0 1 2} {
+    set units [row s$r. n 4 8 $cy $x0 8.9 7]
     set ends [list s$r.0 s$r.6]
     foreach u $ends { short $u }
     set a {} ; set b {}
     foreach u [lrange $units 1 5] kind [split $pattern ""] { lappend [string tolower $kind] $u }
-    track [expr {$cy - 1.2}] [concat [strips [lrange $units 1 5] l] [strips $ends l] [strips $ends r]] $col(lvss)
+    track [expr {$cy - 1.2}] [concat [strips [lrange $units 1 5] l] [strips $ends l] [strips $ends r]] $col(vss)
     track $cy [strips $a r] $col(fold)
     track [expr {$cy + 1.2}] [strips $b r] $col(rfold)
     gates [pad s$r.0 t] $a $col(vbnf)
-    gates [pad s$r.0 b] $b [list $col(lvsink) $col(vsink)]
+    gates [pad s$r.0 b] $b $col(vsink)
 }
 
 # BIAS AND CASCODE ROW
+# Every net of the row has its own track height, so a track can run to any column.
 proc put {name kind w l pitch cy} {
     global at
     unit $name $kind $w $l [expr {$at + $pitch / 2.0}] $cy
     set at [expr {$at + $pitch}]
 }
-set cy 20.2
+set cy 18.75
 set at $x0
 put mrb n 4 2 3.0 $cy
 put ms n 4 8 9.0 $cy
@@ -148,147 +163,162 @@ foreach name $chain { put $name n 4 2 3.0 $cy }
 foreach name {m2a m2b mr2} { put $name n 4 1 2.0 $cy }
 foreach {name side} {mrb r ms l mtd1 r mtd2 l} { tie $name $side }
 foreach a [lrange $chain 2 end-1] b [lrange $chain 3 end] { link $a $b }
-track [expr {$cy - 1.5}] [list [sd ms r] [sd mtd1 l] [sd mtd2 r] [sd mtn10 l]] $col(lvss)
-track [expr {$cy - 1.0}] [sd mtn1 r] $col(lvgf)
-track [expr {$cy - 0.5}] [list [sd mrb l] [sd ms l]] $col(lvsink)
-track $cy [sd mrb r] $col(lvfg)
-track [expr {$cy + 0.5}] [sd mtd1 r] $col(tapn)
-track [expr {$cy + 1.0}] [list [sd m2a l] [sd m2b r]] $col(fold)
-track [expr {$cy + 1.5}] [list [sd m2a r] [sd m2b l]] $col(out)
-track [expr {$cy - 1.0}] [sd mr2 l] $col(rfold)
-track [expr {$cy - 0.5}] [sd mr2 r] $col(rin)
+
+# MS1 to MS4 sit low in the row's right end and MR above them. Their sources reach vss
+# through a short column of their own down to the tap row.
+set at [expr {$at + 0.2}]
+set switches {ms1 ms2 ms3 ms4}
+foreach name $switches { put $name n 2 2 3.0 [expr {$cy - 0.9}] }
+unit mr n 0.42 10 60.5 [expr {$cy + 1.84}]
+
+track [expr {$cy - 1.84}] [list [sd ms r] [sd mtd1 l] [sd mtd2 r] [sd mtn10 l]] $col(vss)
+track [expr {$cy - 1.38}] [concat [sd mr2 l] [strips $switches r]] $col(rfold)
+track [expr {$cy - 0.92}] [sd mtn1 r] $col(vgf)
+track [expr {$cy - 0.46}] [list [sd mrb l] [sd ms l]] $col(vsink)
+track [expr {$cy - 0.46}] [strips $switches l] $col(vss2)
+track $cy [sd mr2 r] $col(rin)
+track [expr {$cy + 0.46}] [sd mrb r] $col(vfg)
+track [expr {$cy + 0.92}] [sd mtd1 r] $col(tapn)
+track [expr {$cy + 1.38}] [list [sd m2a r] [sd m2b l]] $col(out)
+track [expr {$cy + 1.84}] [list [sd m2a l] [sd m2b r]] $col(fold)
+track [expr {$cy + 1.84}] [sd mr l] $col(vsink)
+track [expr {$cy + 1.84}] [sd mr r] $col(vbnf)
 gates [pad mtd1 t] $chain
 gates [pad m2a t] {m2a m2b mr2}
 port_label vcasn m2 [centre m2b] [pad m2a t]
-
-# SWITCH AND CAPACITOR ROW
-set cy 29.1
-set at $x0
-put mr n 0.42 10 11.0 $cy
-foreach i {1 2 3 4} { put ms$i n 2 2 3.0 $cy }
-put mrc n 10 10 11.0 $cy
-put mc n 10 10 11.0 $cy
-track $cy [sd mr l] $col(lvsink)
-track $cy [sd mr r] $col(vbnf)
-track [expr {$cy - 0.6}] [concat [strips {ms1 ms2 ms3 ms4} r] [strips {mrc mc} l] [strips {mrc mc} r]] \
-    [list $col(lvss) $col(vss)]
-track [expr {$cy + 0.6}] [strips {ms1 ms2 ms3 ms4} l] $col(rfold)
-gates [pad mr t] mr $col(lvfg)
-gates [pad ms1 t] {ms1 ms2 ms3 ms4}
-port_label ctl m2 [centre ms2] [pad ms1 t]
-gates [pad mrc b] mrc $col(rin)
-gates [pad mc t] mc $col(vbnf)
-
-# CC over MRC and MC
-# The bottom plate's met4 strip reaches the cell's top edge, so out runs 0.3 um above the cell.
-set cc_x [expr {([centre mrc] + [centre mc]) / 2.0}]
-set cc_half [expr {$cc_w / 2.0}]
-set cc_run [expr {$cy + $cc_half + 0.8}]
-box values [expr {$cc_x - $cc_half - 0.93}]um [expr {$cy - $cc_half - 0.2}]um [expr {$cc_x - $cc_half - 0.93}]um [expr {$cy - $cc_half - 0.2}]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w $cc_w l $cc_w
-hrun m3 [expr {$cc_x + $cc_half + 0.875}] [expr {$col(vss) + 0.2}] $cy 0.3
-rect m4 [expr {$cc_x - 0.5}] [expr {$cy + $cc_half - 0.325}] [expr {$cc_x + 0.5}] [expr {$cc_run + 0.3}]
-hrun m4 [expr {$cc_x - 0.5}] [expr {$col(out) + 0.2}] $cc_run 0.3
-via3 $col(out) $cc_run
+gates [pad ms1 b] $switches
+port_label ctl m2 [centre ms2] [pad ms1 b]
+around m1 [centre mr] [pad mr t] 4.98 0.13
+via1 $col(vfg) [pad mr t] 0.16 0.13
+via2 $col(vfg) [pad mr t]
 
 # PMOS ROW
-# M3 (A) and MR3 (B) of 4/2 as D A B A D, and M1 (A) and MR1 (B) of 5/0.2 as
-# D A B A A B A D. MPB is lowered to put its bottom gate head on the vbp bar of the row.
-set cy 39.8
+# From the left: MTP4 to MTP1, MPS, M1 (A) and MR1 (B) as D A B A A B A D, M3 (A) and
+# MR3 (B) of 4/2 as D A B A D, and MPB, lowered to put its bottom gate head on the vbp bar.
+set cy 26.1
 set at $x0
-put mpb p 1 8 9.0 [expr {$cy - 1.5}]
-set load {d3l m3a mr3 m3b d3r mps mtp1 mtp2 mtp3 mtp4}
-foreach name $load { put $name p 4 2 3.0 $cy }
+foreach name {mtp4 mtp3 mtp2 mtp1 mps} { put $name p 4 2 3.0 $cy }
 set at [expr {$at + 0.5}]
 set input_left $at
 row in. p 5 $in_l $cy $at [expr {$in_l + 1.0}] 8
-set input_right [expr {$input_left + 8 * ($in_l + 1.0)}]
+set at [expr {$input_left + 8 * ($in_l + 1.0)}]
+set load {d3l m3a mr3 m3b d3r}
+foreach name $load { put $name p 4 2 3.0 $cy }
+put mpb p 1 8 9.0 [expr {$cy - 1.5}]
+set pmos_right $at
 foreach name {d3l d3r in.0 in.7} { short $name }
-foreach a {mtp1 mtp2 mtp3} b {mtp2 mtp3 mtp4} { link $a $b }
+foreach a {mtp4 mtp3 mtp2} b {mtp3 mtp2 mtp1} { link $a $b }
 set m1 {in.1 in.3 in.4 in.6}
 set mr1 {in.2 in.5}
-track [expr {$cy - 1.5}] [sd mpb l] $col(lvfg)
-track [expr {$cy - 1.5}] [concat [sd mpb r] [strips {d3l d3r in.0 in.7} l] [strips {d3l d3r in.0 in.7} r] \
-    [strips {m3a mr3 mps mtp1} l] [sd m3b r] [strips [concat $m1 $mr1] l]] $col(vdd)
-track [expr {$cy - 0.5}] [sd mps r] $col(vsink)
-track $cy [list [sd m3a r] [sd m3b l]] $col(out)
-track [expr {$cy + 0.5}] [sd mr3 r] $col(rin)
-track [expr {$cy + 1.0}] [sd mtp4 r] $col(tapn)
-track [expr {$cy + 1.5}] [strips $m1 r] $col(fold)
-track [expr {$cy + 2.0}] [strips $mr1 r] $col(rfold)
-gates [pad m3a b] [concat mpb [lrange $load 1 3] [lrange $load 5 end]]
-port_label vbp m2 [centre mps] [pad m3a b]
+track [expr {$cy - 1.84}] [concat [sd mtp1 r] [strips {d3l d3r in.0 in.7} l] [strips {d3l d3r in.0 in.7} r] \
+    [strips {mps m3a mr3 mpb} l] [sd m3b r] [strips [concat $m1 $mr1] l]] $col(vdd)
+track [expr {$cy - 1.38}] [sd mpb r] $col(vfg)
+track [expr {$cy - 0.92}] [sd mtp4 l] $col(tapn)
+track [expr {$cy - 0.46}] [sd mps r] $col(vsink)
+track $cy [sd mr3 r] $col(rin)
+track [expr {$cy + 0.46}] [list [sd m3a r] [sd m3b l]] $col(out)
+track [expr {$cy + 0.92}] [strips $m1 r] $col(fold)
+track [expr {$cy + 1.38}] [strips $mr1 r] $col(rfold)
+gates [pad mps b] {mtp4 mtp3 mtp2 mtp1 mps m3a mr3 m3b mpb}
+port_label vbp m2 [centre mtp2] [pad mps b]
 gates [pad in.0 b] $mr1 $col(rin)
-set mf_x [expr {($input_left + $input_right) / 2.0}]
-set in_x [expr {$mf_x - 2.2}]
-gates [pad in.0 t] $m1 $in_x
-rect nwell [expr {$x0 - 0.3}] 35.75 [expr {$input_right + 0.3}] 43.2
-taprow n $x0 $input_right 36.2
-hrun m1 [expr {$input_right - 0.3}] [expr {$col(vdd) + 0.2}] 36.2 0.145
-drop $col(vdd) 36.2
+rect nwell 0.0 22.35 [expr {$pmos_right - 0.03}] 29.1
+taprow n $x0 [expr {$pmos_right - 0.3}] 22.8
+drop $col(vdd) 22.8
 
-# FEEDBACK DIODE ARRAY
-# Two rows of ten MD units of 0.42/0.5 with end dummies, and MF alone in its own well on the
-# row between them, at the centroid of the twenty.
-set md_left [expr {$mf_x - 6.0 * $md_pitch}]
-set md_right [expr {$md_left + 12.0 * $md_pitch}]
-foreach cy {46.0 51.6} r {0 1} tap_y {45.0 52.75} {
-    set units [row md$r. p 0.42 $md_l $cy $md_left $md_pitch 12]
+# FEEDBACK DIODE ROW
+# MF's body is in and the MD units' is rin, so MF cannot share their well. It keeps its own
+# well at the row's centre, between two MD dummies of its own on in at the row's pitch, and
+# each half of the row has end dummies, so every unit has the same neighbours at the same
+# pitch. The halves stand one well spacing (1.27 um) off MF's well.
+set cy 31.1
+set tap_y 32.1
+set half [expr {($md_l + 0.94) / 2.0}]
+set gap [expr {$md_l + 2.25}]
+set island [expr {$x0 + 0.06 + $half + 11 * $md_pitch + $gap}]
+set mf_x [expr {$island + $md_pitch}]
+set in_x $island
+set diodes {}
+foreach r {0 1} left [list [expr {$island - $gap - 11.5 * $md_pitch}] [expr {$mf_x + $md_pitch + $gap - 0.5 * $md_pitch}]] {
+    set units [row md$r. p 0.42 $md_l $cy $left $md_pitch 12]
     set ends [list md$r.0 md$r.11]
-    set diodes [lrange $units 1 10]
-    foreach u $ends { short $u }
-    foreach u $diodes { tie $u r }
-    track $cy [concat [strips $units l] [strips $ends r]] $col(rin)
-    gates [pad md$r.0 t] $diodes $col(lvgf)
-    rect nwell [expr {$md_left - 0.3}] [expr {min($cy - 0.71, $tap_y - 0.4)}] \
-        [expr {$md_right + 0.3}] [expr {max($cy + 0.71, $tap_y + 0.4)}]
-    taprow n $md_left $md_right $tap_y
-    hrun m1 [expr {$md_right - 0.3}] [expr {$col(rin) + 0.2}] $tap_y 0.145
-    drop $col(rin) $tap_y
+    foreach u $ends { short $u ; lift $u $tap_y }
+    foreach u [lrange $units 1 10] { tie $u r ; lappend diodes $u }
+    track $cy [concat [strips $units l] [strips $ends r]]
+    set right [expr {$left + 12 * $md_pitch}]
+    rect nwell [expr {$left + 0.03}] [expr {$cy - 0.71}] [expr {$right - 0.03}] [expr {$tap_y + 0.35}]
+    taprow n [expr {$left + 0.25}] [expr {$right - 0.25}] $tap_y
+    via1 [expr {($left + $right) / 2.0}] $tap_y
 }
+hrun m2 [expr {[centre md0.5] - 0.2}] [expr {$col(rin) + 0.2}] $tap_y
+via2 $col(rin) $tap_y
 
-# MF WITH ITS IN TAP
-set cy 48.8
+# MF IN ITS OWN WELL
 unit mf p 0.42 $md_l $mf_x $cy
-set tap_x [expr {[sd mf l] - 0.705}]
-around nsd $tap_x $cy 0.25 0.21
-foreach layer {nsc mcon} { around $layer $tap_x $cy 0.085 0.085 }
-around li $tap_x $cy 0.085 0.165
-rect m1 [expr {$tap_x - 0.15}] [expr {$cy - 0.16}] [expr {[sd mf l] + 0.115}] [expr {$cy + 0.16}]
-rect nwell [expr {$tap_x - 0.45}] [expr {$cy - 0.71}] [expr {[sd mf r] + 0.325}] [expr {$cy + 0.71}]
-track $cy [expr {$tap_x + 0.4}] $in_x
-gates [pad mf t] mf $col(lvgf)
+foreach {name x} [list mfl $island mfr [expr {$mf_x + $md_pitch}]] {
+    unit $name p 0.42 $md_l $x $cy
+    short $name
+    lift $name $tap_y
+}
+rect m1 [expr {[sd mfl r] + 0.1}] [expr {$cy - 0.14}] [expr {[sd mf l] + 0.1}] [expr {$cy + 0.14}]
+rect nwell [expr {$island - $half}] [expr {$cy - 0.71}] [expr {$island + 2 * $md_pitch + $half}] [expr {$tap_y + 0.35}]
+taprow n [expr {$island - $half + 0.2}] [expr {$island + 2 * $md_pitch + $half - 0.2}] $tap_y
+gates [pad mf t] [concat [lrange $diodes 0 9] mf [lrange $diodes 10 end]] $col(vgf)
+drop $in_x $cy
 drop [sd mf r] $cy
 
 # FEEDBACK CAPACITOR
 # Cf is a 1.45 um square, under the generator's 2 um minimum, so it is drawn here. Its top
 # plate (in) is reached by one mimcc in the corner, which keeps met4 off the bottom plate.
 set cf_half [expr {1.45 / 2.0}]
-set cf_x [expr {$mf_x + 2.6}]
-around m3 $cf_x $cy [expr {$cf_half + 0.14}] [expr {$cf_half + 0.14}]
-around mimcap $cf_x $cy $cf_half $cf_half
+set cf_x [expr {$mf_x + 2.4}]
+set cf_y [expr {$cy - 0.2}]
+around m3 $cf_x $cf_y [expr {$cf_half + 0.14}] [expr {$cf_half + 0.14}]
+around mimcap $cf_x $cf_y $cf_half $cf_half
 hrun m3 [sd mf r] $cf_x $cy 0.2
-set cc_corner [expr {$cf_x + $cf_half - 0.25}]
-around mimcc $cc_corner [expr {$cy + $cf_half - 0.25}] 0.17 0.17
-around m4 $cc_corner [expr {$cy + $cf_half - 0.25}] 0.18 0.18
-rect m4 [expr {$cc_corner - 0.18}] [expr {$cy + $cf_half - 0.25}] [expr {$cc_corner + 0.18}] 50.45
-hrun m4 [expr {$in_x - 0.2}] [expr {$cc_corner + 0.18}] 50.3 0.15
-via3 $in_x 50.3
-rect m3 [expr {$in_x - 0.2}] [pad in.0 t] [expr {$in_x + 0.2}] 50.3
+set corner_x [expr {$cf_x - $cf_half + 0.25}]
+set corner_y [expr {$cf_y + $cf_half - 0.25}]
+around mimcc $corner_x $corner_y 0.17 0.17
+around m4 $corner_x $corner_y 0.18 0.18
+set via_y [expr {$cy + 0.6}]
+rect m4 [expr {$corner_x - 0.18}] $corner_y [expr {$corner_x + 0.18}] [expr {$via_y + 0.15}]
+hrun m4 [expr {$in_x - 0.2}] [expr {$corner_x + 0.18}] $via_y 0.15
+via3 $in_x $via_y
+lappend reach($in_x) $via_y
+gates [pad in.0 t] $m1 $in_x
+
+# MRC, MC AND CC
+set cy 27.35
+unit mrc n 10 10 55.0 $cy
+unit mc n 10 10 66.0 $cy
+set cc_x 64.7
+set cc_y 27.6
+track 29.5 [concat [strips {mrc mc} l] [strips {mrc mc} r]] [list $col(vss) [expr {$cc_x + $cc_w + 1.6}]]
+foreach {name net} {mrc rin mc vbnf} {
+    around m1 [centre $name] [pad $name b] 4.98 0.13
+    via1 $col($net) [pad $name b] 0.16 0.13
+    via2 $col($net) [pad $name b]
+}
+box values ${cc_x}um ${cc_y}um ${cc_x}um ${cc_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w $cc_w l $cc_w
+hrun m4 [expr {$col(out) - 0.2}] [expr {$cc_x + 1.0}] 30.0 0.3
+via3 $col(out) 30.0
+lappend reach($col(out)) 30.0
 
 # SUBSTRATE TAPS AND COLUMNS
-foreach y {0.5 17.2 23.2 35.0} {
-    taprow p 0.2 [expr {$width - 0.2}] $y
-    foreach x [list $col(lvss) $col(vss)] { drop $x $y }
+foreach y {0.18 15.98 21.58} {
+    taprow p 0.125 [expr {$width - 0.125}] $y
+    drop $col(vss) $y
 }
-foreach {net y1 y2} {lvss 0.3 35.2 lvsink 1.0 29.3 lvfg 20.0 38.5 lvgf 19.0 52.3 vss 0.3 35.2 vbnf 5.5 34.6
-        vsink 1.0 39.5 tapn 20.5 41.0 rin 19.5 52.95 rfold 4.5 42.0 fold 3.3 41.5 out 21.5 40.0 vdd 36.0 38.5} {
-    column $net $y1 $y2
+drop $col(vss2) 15.98
+foreach x [array names reach] {
+    rect m3 [expr {$x - 0.2}] [expr {[::tcl::mathfunc::min {*}$reach($x)] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[::tcl::mathfunc::max {*}$reach($x)] + 0.2}]
 }
 
 # PORTS
-foreach {name x y} [list vdd $col(vdd) 37.0 vss $col(lvss) 10.0 in $in_x 45.0 out $col(out) 30.0 \
-        feedback [expr {$cf_x - 1.0}] $cy fold $col(fold) 30.0] {
+foreach {name x y} [list vdd $col(vdd) 23.4 vss $col(vss) 10.0 in $in_x 29.5 out $col(out) 28.0 \
+        feedback [expr {$cf_x - 1.2}] [lindex $dev(mf) 5] fold $col(fold) 24.0] {
     port_label $name m3 $x $y
 }
 
