@@ -35,9 +35,12 @@ build/netlist/csa_core.spice: spice/csa_core.spice build/netlist/csa_gain.spice 
 	cat $^ > $@
 
 # LAYOUT
-layout: build/gds/csa_core.gds
+DRAWN := csa_core csa_buffer csa_bias csa_control
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-build/gds/csa_core.gds: layout/csa_core.tcl
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@

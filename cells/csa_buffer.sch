@@ -124,9 +124,9 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {MOS capacitor on the local line} 640 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M3
-W=24
+W=12
 L=0.3
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l26 sig_type=std_logic lab=raised}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l27 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l28 sig_type=std_logic lab=out}
-T {second follower in its own p-well tied to out, drives the 1 pF and brings out back near csa_out} 1040 -50 0 0 0.2 0.2 {}
+T {second follower in its own p-well tied to out, drives the 1 pF and brings out back near csa_out; narrow, so raised stays lightly loaded} 1040 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M4
 W=32
 L=2

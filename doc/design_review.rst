@@ -453,3 +453,107 @@ more by a reviewer with no part in it (RF rows below). Figures are from the sign
      - The datasheet and README give the new budgets (peaking near 270 ns at tt, a 5 uA
        buffer, 31.4 uA in all). This reading is the review of the change.
      - reading of the documents
+
+Review of the repaired pixel
+----------------------------
+
+The landed pixel with the damped loop was read as a design review, with runs outside CI on
+the extracted core (ideal pulses of several widths and charges, hits in pairs, mismatch,
+supply steps, leakage and the control forced on and off). Its findings are RE1 to RE9. The
+repair changes the buffer's architecture, so the repaired design was read once more by a
+reviewer with no part in it (RG rows below). Figures are from ``signoff sim`` of each bench
+at commit bb65663 with csa_core drawn and extracted and the other blocks as schematics,
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - RE1
+     - The hit peaked 242 to 290 ns after an ideal 30 ns pulse, because a 300 fF CC
+       slowed the loop to keep it damped with the follower's lagging gate on it.
+     - serious
+     - The buffer is now two followers. A pMOS follower (80/0.18 um on 1.2 uA, drain
+       bootstrapped by MC) lifts csa_out into a small internal node, and an nMOS follower
+       in its own p-well (24/0.3 um, body on out, 8 uA sink) brings it back down and
+       drives the 1 pF. csa_out sees about 1 fF at 1 MHz and no lagging load, so CC is
+       40 fF. The loop has 71.3, 69.6 and 71.6 degrees at 8.9, 10.8 and 8.0 MHz (tt, slow,
+       fast). The ideal pulse peaks 81.5, 71.5 and 87.5 ns after its start, with 0.40,
+       1.69 and 0.53% overshoot and a buffer gain of 0.967, 0.968 and 0.962. The 60 ns
+       aim is not reached. A single follower could not get there (design notes).
+     - hit_clean bench (rows peaking_time, overshoot, buffer_gain, clean_hit_amplitude,
+       clean_hit_mismatch), loop bench (loop_stability)
+   * - RE2
+     - A 1000 e hit from an ideal source had 9.6 to 13.2% less gain than a 5618 e one,
+       while the row read the gain through the injector. The spread compared unequal
+       charges.
+     - serious
+     - The hit_clean bench adds an ideal 30 ns, 1000 e pulse, and small_hit_gain compares
+       its gain with the 5618 e pulse's: -4.37, -3.29 and -4.99% at tt, slow and fast,
+       -3.5 to -6.8% over 30 samples at tt. The spread's hits are ideal 30 ns, 5618 e
+       pulses, and the bench fails a hit whose charge is more than 0.1% off the
+       reference's.
+     - hit_clean bench (row small_hit_gain), spread bench (charge_spread_pct), tests of
+       both measurements
+   * - RE3
+     - Under mismatch at fast 12 of 30 samples had under 60 degrees, because the margin
+       rested on MF's zero just below a 2 MHz crossover.
+     - serious
+     - The crossover is now near 8 MHz at fast, far above MF's zero. Over 30 samples at
+       fast the margin is 67.4 to 73.2 degrees.
+     - loop bench with 30 samples at fast (row loop_mismatch_fast)
+   * - RE4
+     - The gain spread misses at slow and fast, and the record's analysis of Cf's move
+       was wrong.
+     - serious
+     - Not met. The record holds one file per attempt. Attempt 5 (the fast loop) gives
+       the kit's model of Cf, density times (w + edge)(l + edge): Cf moves +25.1% at slow
+       and -21.3% at fast, about half of it the edge term. The efficiency (peak over Q/Cf
+       with the corner's Cf) is 0.882, 0.905 and 0.861, and the control lifts the gain by
+       1.1 to 1.6%. A raise-only control can lift slow by at most 8% against fast, and the
+       corners need 17.5%, so the three rows stay printed as unmet.
+     - spread bench, gain spread attempts record
+   * - RE5
+     - A supply step reaches in through M1's source and the detector.
+     - serious
+     - Rerun for the datasheet on this design (schematic, commit fa9aa5e): 1 mV gives
+       about 650 e at tt and 680 e at slow, and a falling 10 mV step 7020 and 7070 e. A
+       quiet supply for the input branch is a later change.
+     - supply step bench of the disturbance configuration
+   * - RE6
+     - MF's current trades the small-hit gain against the return and the leakage that the
+       pixel absorbs.
+     - moderate
+     - MF stays at 0.59 nA at tt (0.54 to 0.65 nA over the corners). With the fast rise
+       the small-hit gain is within 5% at every corner, and the 5618 e hit returns in 1.9
+       to 2.1 us. The datasheet gives the total leakage at which that return misses 5 us
+       (0.457 nA at tt, 0.397 nA at slow, schematic) and at which the pixel stops. A
+       larger MF current raises both and costs the small-hit gain. Leakage compensation
+       is a later change.
+     - leakage bench of the disturbance configuration, reset bench (rows reset_current*)
+   * - RE7
+     - csa_core was 76.3 x 52.9 um, and MF sat alone in a well of its own.
+     - moderate
+     - The core is redrawn at 71.5 x 32.9 um (2354 um2), under the 2423 um2 of the
+       reference design's CSA and control together. The 1625 um2 aim is not reached,
+       because the M0 and MR0 array with its dummies takes about 950 um2. MF sits at the
+       centre of its diode row between MD-kind dummies at the row's pitch. Its well is
+       its own, because its body is on in and the diode units' body on rin, so the step
+       to the diode units is 2.75 um instead of 1.5 um.
+     - csa_core.toml (row core_area, DRC, LVS, extraction, its LVS fault)
+   * - RE8
+     - The recovery stretch missed, and MF's spread moved the return.
+     - moderate
+     - Published: 8.96, 14.37 and 14.89% at tt, slow and fast (stretch, missed), with MF
+       0.5 to 1.3 nA over 30 samples at tt and slow.
+     - recovery bench (stretch row), reset bench over 30 samples
+   * - RE9
+     - The datasheet's ENC sweep and linearity record came from an earlier design.
+     - minor
+     - Both records and the plots are rerun on this design.
+     - make enc-sweep, make linearity-record, make plots
