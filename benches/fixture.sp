@@ -43,7 +43,8 @@ xsensor in sensor
 * PIXEL FROM ITS BLOCKS
 * For benches that must reach inside csa_core: the gain stage input, the feedback input and
 * the replica's sink gate are separate ports. The core's wire loads are the totals of its
-* extraction (in 5.93 fF, out 40.9 fF, fold 55.1 fF, in to out 0.30 fF), and csa_pixel's own.
+* extraction (in 6.85 fF, out and feedback 16.3 fF, fold 43.3 fF, in to feedback 0.46 fF),
+* and csa_pixel's own.
 .subckt pixel_blocks vdd gain_in feedback_in vsink feedback_vsink
 xreference vdd ibias reference
 xbias vdd 0 ibias vbn vcasn vbp csa_bias
@@ -52,10 +53,10 @@ xgain vdd 0 gain_in csa_out fold vcasn vbp vsink csa_gain
 xfeedback vdd 0 feedback_in csa_out feedback_vsink vcasn vbp ctl csa_feedback
 xbuffer vdd 0 csa_out out vbn csa_buffer
 cload out 0 1p
-cwire_in feedback_in 0 5.93f
-cwire_core_out csa_out 0 40.9f
-cwire_fold fold 0 55.1f
-cwire_couple feedback_in csa_out 0.30f
+cwire_in feedback_in 0 6.85f
+cwire_core_out csa_out 0 16.3f
+cwire_fold fold 0 43.3f
+cwire_couple feedback_in csa_out 0.46f
 cwire_csa_out csa_out 0 5f
 cwire_out out 0 10f
 .ends pixel_blocks

@@ -557,3 +557,51 @@ unless a row says otherwise.
      - minor
      - Both records and the plots are rerun on this design.
      - make enc-sweep, make linearity-record, make plots
+   * - RG1
+     - The buffer's schematic holds no well capacitance, and the first follower's node
+       is sensitive to it. With estimated loads (20 fF on raised, 13 fF on drain, 25 fF
+       on out) the extracted core's overshoot at slow rose from 1.69% to 3.57% and the
+       loop lost about 3 degrees (reviewer's runs at 0525981).
+     - serious
+     - The second follower is 12 um wide instead of 24 um, so raised carries less. With
+       the same estimated loads the overshoot at slow is 2.68% and the loop keeps 68.0 to
+       69.5 degrees (probe runs on the extracted core, schematic buffer). The buffer is
+       drawn, and its extraction carries its wells into every pixel bench.
+     - hit_clean bench (row overshoot) with the buffer extracted
+   * - RG2
+     - The nMOS follower falls at most 8.4 mV/ns, set by its 8 uA sink on 1 pF, while
+       csa_out falls at up to 21 mV/ns for 20000 e. A 20000 e hit peaks 98 ns (tt) and
+       117 ns (fast) after its start. Linearity and hits in pairs are not affected.
+     - serious
+     - Open. Doubling the sink costs about 8 uA, which the 40 uA power limit does not
+       allow at tt. The peaking time of large hits is given in the datasheet. A falling
+       edge that is not current-limited is a later change.
+     - datasheet figure, not a row
+   * - RG3
+     - INL is 10.15% at ss with low passives, and csa_out cannot rest higher because the
+       first follower's source keeps only 56 mV beyond its knee at slow.
+     - serious
+     - Not met at three crossings. Three attempts are recorded (crossing linearity
+       attempts). Decoupling csa_out's rest level from the follower's headroom is a
+       later change.
+     - crossings record, signoff/pending
+   * - RG4
+     - At fa9aa5e and d1065e9 the layout still drew CC at 12.1 um while the schematic
+       had 4.6 um, so LVS of csa_core failed there.
+     - blocking
+     - Mended at bb65663, where the layout and the schematic draw CC alike. Each later
+       change of the core lands with its layout.
+     - csa_core.toml LVS
+   * - RG5
+     - The overshoot row holds at nominal only, and on the schematic at slow 16 of 30
+       samples were above 3% (fa9aa5e).
+     - moderate
+     - On the extracted core at slow the overshoot is 1.04 to 2.75% over 30 samples
+       (reviewer's run at 0525981). The row stays at nominal, and the figure over
+       samples is given in the datasheet.
+     - hit_clean bench (row overshoot)
+   * - RG6
+     - The README described the damped design.
+     - minor
+     - The README and datasheet give this design's figures with their runs.
+     - reading of the documents
