@@ -45,10 +45,17 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 
-# doc/csa_core_layout.png is committed, and made by this rule from the GDS.
-layout-png: build/gds/csa_core.gds
-	klayout -zz -rd gds_path=$< -rd png_path=doc/csa_core_layout.png -rd png_width=600 \
-	  -rd layer_properties=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/draw_png.py
+# doc/csa_core_layout.png and doc/blocks_layout.png are committed, and made by this rule
+# from the GDS files.
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+comma := ,
+space := $(subst ,, )
+
+layout-png: $(LAYOUTS)
+	klayout -zz -rd gds_path=build/gds/csa_core.gds -rd png_path=doc/csa_core_layout.png -rd png_width=600 \
+	  -rd layer_properties=$(LYP) -r layout/draw_png.py
+	klayout -zz -rd gds_paths=$(subst $(space),$(comma),$(LAYOUTS)) -rd png_path=doc/blocks_layout.png \
+	  -rd png_width=900 -rd layer_properties=$(LYP) -r layout/draw_blocks_png.py
 
 # MAIN JOB
 hit: setup netlist layout
