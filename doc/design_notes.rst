@@ -372,3 +372,19 @@ its supply current as the first follower's source current. That current also hel
 second follower's sink, whose output conductance moved it by more than the 5% the knee is
 read at, and the margin came out at -0.37 V. The bench now sweeps a copy of the source and
 its local gate diode alone, which must follow M2 and MPD of csa_buffer.
+
+The drawn buffer brought back the overshoot
+-------------------------------------------
+
+With csa_buffer drawn and extracted in the pixel, the overshoot rose to 4.5, 5.3 and 4.8%
+at tt, slow and fast, the loop fell to 66.5 degrees, and the fast corner's hit peaked at
+101.5 ns (hit_clean and loop benches at commit 1bb423f with every block extracted). The
+extraction puts 69 fF on raised, of which M1's n-well to the substrate is 15 fF and M2's
+drains over the vdd well 16 fF, against none on the schematic, so the first follower's
+pole moves down to the loop's crossover. Probe runs with these loads on the schematic
+buffer showed that a wider first follower makes it worse (its gate loads csa_out more),
+that a shorter one on twice the current mends the overshoot but costs the buffer gain at
+fast (0.943), and that more CC costs the peaking time. The pixel therefore still simulates
+the buffer's schematic, and the drawn buffer is signed off on its own. A first follower
+with less capacitance on its source node, drawn as shared-diffusion devices, is the next
+step.

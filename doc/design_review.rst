@@ -563,11 +563,13 @@ unless a row says otherwise.
        on out) the extracted core's overshoot at slow rose from 1.69% to 3.57% and the
        loop lost about 3 degrees (reviewer's runs at 0525981).
      - serious
-     - The second follower is 12 um wide instead of 24 um, so raised carries less. With
-       the same estimated loads the overshoot at slow is 2.68% and the loop keeps 68.0 to
-       69.5 degrees (probe runs on the extracted core, schematic buffer). The buffer is
-       drawn, and its extraction carries its wells into every pixel bench.
-     - hit_clean bench (row overshoot) with the buffer extracted
+     - Open. The second follower is 12 um wide instead of 24 um, so raised carries less.
+       With the estimated loads the overshoot at slow is then 2.68% (probe runs on the
+       extracted core, schematic buffer). The drawn buffer's extraction puts 69 fF on
+       raised, and with it the overshoot is 4.5 to 5.3% and the fast hit peaks at 101.5
+       ns (design notes), so the pixel still simulates the buffer's schematic. The drawn
+       buffer passes its own configuration.
+     - signoff/pending, csa_buffer.toml
    * - RG2
      - The nMOS follower falls at most 8.4 mV/ns, set by its 8 uA sink on 1 pF, while
        csa_out falls at up to 21 mV/ns for 20000 e. A 20000 e hit peaks 98 ns (tt) and
@@ -605,3 +607,46 @@ unless a row says otherwise.
      - minor
      - The README and datasheet give this design's figures with their runs.
      - reading of the documents
+
+Rows of the drawn blocks
+------------------------
+
+Each drawn block has a configuration of its own with rows on that block alone. Each row was
+checked against a broken copy of its block, made by editing the extracted or schematic
+netlist of a saved bench run by hand (runs outside CI). The planted fault of the bias block
+is the one that CI runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - row
+     - broken block
+     - figure of the broken block
+   * - csa_buffer
+     - buffer_source_margin (at least 0.05 V)
+     - first follower at half width, or a sink unit with its drain on lbp
+     - about 0.03 V
+   * - csa_buffer
+     - buffer_bw_tt, _slow, _fast (within 10% of the drawn value)
+     - one M2 unit drawn as a diode
+     - 16 to 17% lower
+   * - csa_buffer
+     - buffer_supply_current (10.1 to 11.3 uA)
+     - one sink unit off
+     - about 1 uA lower
+   * - csa_bias
+     - bias_unit_currents (0.95 to 1.15 uA)
+     - MNp's gate on vcasn, or on vss
+     - 24 to 42 uA on the P unit, or 130 to 210 uA on the N unit
+   * - csa_bias
+     - LVS (planted fault)
+     - MNp contacted on the vcasn bar
+     - port vbn lacks one gate, vcasn has one more
+   * - csa_control
+     - turn_on_fast (36 to 46 C)
+     - MN1 1.5 um wide instead of 1 um (first inverter's threshold moved)
+     - 31 C
+
+A second follower at half width and MC at half width are not caught by the buffer's rows
+(bandwidth 3.7% lower), and LVS is what catches any wiring slip there.
