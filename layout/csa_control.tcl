@@ -100,16 +100,6 @@ proc run {y strips {columns {}}} {
     foreach x $columns { via2 $x $y }
 }
 
-# Tap row
-proc taprow {kind x1 x2 y} {
-    if {$kind eq "p"} { set d psd ; set c psc } else { set d nsd ; set c nsc }
-    rect $d $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    rect $c [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect m1 [expr {$x1 + 0.14}] [expr {$y - 0.145}] [expr {$x2 - 0.14}] [expr {$y + 0.145}]
-}
-
 # ROWS AND COLUMNS
 # Rows from the bottom: the L=20 pull-down stack, ML, the bias copies, the sensing and
 # sink row, then in the well the sensing and latch row and the two L=20 pull-up rows. The

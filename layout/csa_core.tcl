@@ -70,35 +70,6 @@ proc link {a b} {
     rect m1 [sd $a r] [expr {$cy - 0.3}] [sd $b l] [expr {$cy + 0.3}]
 }
 
-# WIRING
-# Met2 track with its vias
-proc track {y xs {columns {}} {hx 0.13} {hy 0.16}} {
-    set all [concat $xs $columns]
-    hrun m2 [expr {[::tcl::mathfunc::min {*}$all] - 0.16}] [expr {[::tcl::mathfunc::max {*}$all] + 0.16}] $y
-    foreach x $xs { via1 $x $y $hx $hy }
-    foreach x $columns { via2 $x $y }
-}
-
-# On gate heads the via's met1 spans the head, to leave no notch beside a diode tie.
-proc gates {y names {columns {}}} {
-    global dev
-    track $y [heads $names] $columns 0.16 0.13
-    foreach n $names { around m1 [centre $n] $y [expr {max(0.2, [lindex $dev($n) 7] / 2.0 - 0.02)}] 0.13 }
-}
-
-proc strips {names side} { lmap n $names { sd $n $side } }
-proc heads {names} { lmap n $names { centre $n } }
-
-# Tap row
-proc taprow {kind x1 x2 y} {
-    if {$kind eq "p"} { set d psd ; set c psc } else { set d nsd ; set c nsc }
-    rect $d $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    rect $c [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect m1 [expr {$x1 + 0.14}] [expr {$y - 0.145}] [expr {$x2 - 0.14}] [expr {$y + 0.145}]
-}
-
 # SIZES AND COLUMNS
 # The met3 columns run over the devices in one group, which reaches the top rows over MPB and MRC.
 set x0 0.3
