@@ -150,6 +150,10 @@ run [mid mbnf] [sd mbnf r] $col(lbf)
 gate mbnd $col(lbn_right) ; via2 $col(lbn_right) [head mbnd]
 foreach name {mbn mbnf} { gate $name }
 wire [head mbn] $col(vbn) [centre mbnf] $col(vbn)
+# MBN's gate (vbn) runs under the x and y columns, which swing rail to rail when the latch
+# flips, so a vss plate on met2 is placed between them and tied to the tap row below.
+rect m2 [expr {$col(x) - 0.4}] [expr {$tap(t2) - 0.15}] [expr {$col(y) + 0.45}] [expr {[head mbn] - 0.43}]
+via1 [expr {($col(x) + $col(y)) / 2.0}] $tap(t2)
 
 # SENSING AND SINK ROW
 # MSN, the follower MNF and MNFS, and MN1 sit under MS, MP1, MPH and MPHS. The four sink
