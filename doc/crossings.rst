@@ -497,3 +497,69 @@ at 70 C).
   passive crossings, with peaking times of 440 to 530 ns. This was not traced; the clean
   rows are held at tt only.
 * The gain at 1000 e misses 10% at ff, 70 C, 1.7 V, as at fast.
+
+Crossings of the fast loop
+--------------------------
+
+Run: ``runs/crossings/run.sh build/crossings_final "hit hit_clean linearity noise reset loop
+control_switch"`` at commit 8675c71, with csa_core, csa_bias and csa_control extracted and
+the buffer as its schematic, nominal only. Rows that the limits hold to tt alone (the hit
+amplitude) are read as figures here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - hit (mV)
+     - clean peaking (ns)
+     - INL (%)
+     - ENC (e)
+     - loop (deg)
+     - pseudo-hit (e)
+   * - ss_cold_high_supply
+     - 118.0
+     - 73.5
+     - 0.11
+     - 71.0
+     - 70.4
+     - 68.4
+   * - ss_hot_low_supply
+     - 116.3
+     - 75.5
+     - 0.23
+     - 83.5
+     - 71.4
+     - 62.9
+   * - ff_cold_low_supply
+     - 170.8
+     - 97.5
+     - 4.85
+     - 63.9
+     - 73.6
+     - 48.8
+   * - ff_hot_low_supply
+     - 168.7
+     - 97.5
+     - 0.91
+     - 75.7
+     - 74.7
+     - 48.8
+   * - ss_low_passives
+     - 173.2
+     - 89.5
+     - 7.28
+     - 63.6
+     - 72.1
+     - 50.8
+   * - ff_high_passives
+     - 116.1
+     - 79.5
+     - 0.29
+     - 83.3
+     - 70.8
+     - 68.0
+
+Every block works at every crossing, and every bench prints its figures. The noise bench
+now prints at ff, 70 C, 1.7 V, and the hit at ff with high passives (116.1 mV) clears 102
+mV. INL misses at ss with low passives and at ff, 0 C, 1.7 V (crossing linearity attempts).
+The overshoot stays under 1.4% at every crossing and temperature of the clean-hit bench.

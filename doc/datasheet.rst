@@ -3,11 +3,11 @@ TahPixelCharge datasheet
 
 TahPixelCharge is the charge-sensitive amplifier of one pixel of a hybrid silicon pixel
 readout chip in SKY130. A folded-cascode gain stage integrates the sensor's charge on a
-5.1 fF MIM capacitor, a subthreshold pMOS (MF) discharges it at a set current, a
-bootstrapped pMOS source follower drives the pixel's output, and a corner control adds sink
-current to the gain stage where it is weakest (fast and hot). The pixel's output falls by
-about 24 uV for each electron collected, 134 mV for 5618 e at typical, peaks about 270 ns
-after the hit and returns to its baseline in about 2 us.
+5.1 fF MIM capacitor, a subthreshold pMOS (MF) discharges it at a set current, two source
+followers (pMOS, then nMOS in its own p-well) drive the pixel's output, and a corner control
+adds sink current to the gain stage where it is weakest (fast and hot). The pixel's output
+falls by about 25 uV for each electron collected, 141 mV for 5618 e at typical, peaks about
+90 ns after the hit and returns to its baseline in about 2 us.
 
 Ports
 -----
@@ -29,7 +29,7 @@ Ports
      - bump pad, sensor anode; positive charge makes out fall
    * - out
      - output
-     - buffered output, about 1.60 V at rest at typical, drives 1 pF
+     - buffered output, about 1.0 V at rest at typical, drives 1 pF
    * - ibias
      - input
      - reference current, 1 uA into the pixel
@@ -61,100 +61,122 @@ capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low).
 Figures
 -------
 
-Every figure below comes from the sign-off run of ``.ci/run`` on a clean clone with an
-empty HOME at commit b96c9a5 (its table is kept in runs/ci/tahpixelcharge_b96c9a5.md),
-with csa_core drawn and extracted (capacitance only) and the buffer, bias and control as
-schematics. Ranges run over tt, slow and fast unless a row says otherwise. signoff's own
-table labels every row "met on the schematic", because three of the four blocks are
-schematics.
+Every figure below comes from ``signoff run signoff/tahpixelcharge.toml`` at commit 8675c71,
+with csa_core, csa_bias and csa_control drawn and extracted (capacitance only) and the
+buffer as its schematic. The core-only column is from ``signoff sim`` of each bench at
+commit eff9dc4, with csa_core extracted and the other three blocks as schematics. Ranges
+run over tt, slow and fast unless a row says otherwise.
 
-.. list-table:: Figures at the three corners (extracted core, CI b96c9a5)
+.. list-table:: Figures at the three corners
    :header-rows: 1
 
    * - figure
      - limit
-     - value
+     - core, bias and control extracted
+     - core only extracted
    * - peak output for 5618 e through the injector (mV)
      - at least 120 at tt, 102 at every corner
-     - 132.9 at tt, 112.2 to 162.4 over corners
+     - 141.0 at tt, 118.0 to 170.6
+     - 141.0 at tt, 117.9 to 170.6
    * - peak output for an ideal 30 ns, 5618 e pulse (mV)
      - at least 120 at tt, 0 to 70 C and 30 samples (own rows)
-     - 129.8 to 134.0 over 0 to 70 C, 121.0 to 141.9 over 30 samples
+     - 139.2 to 140.9 over 0 to 70 C, 136.9 to 141.8 over 30 samples
+     - 139.2 to 140.9 over 0 to 70 C, 136.8 to 141.7 over 30 samples
+   * - pulse start to the peak of out, ideal pulse (ns)
+     - at most 100 (own row)
+     - 75.5 to 95.5
+     - 75.5 to 95.5
    * - return within 5% of a 5618 e hit (us)
      - at most 5 at tt
-     - 1.93
+     - 1.92
+     - 1.92
    * - gain spread against tt, control acting (%)
      - within 15
-     - -15.6 at slow, +22.2 at fast (missed, pending)
-   * - spread just on the idle side of the switch (%)
+     - -16.6 at slow, +21.3 at fast (missed, pending)
+     - not run
+   * - spread just on the idle / active side of the switch (%)
      - within 15
-     - -15.6 to +18.9 (missed, pending)
-   * - spread just on the active side of the switch (%)
-     - within 15
-     - -17.9 to +22.2 (missed, pending)
+     - -16.6 to +20.1 / -17.5 to +21.4 (missed, pending)
+     - not run
    * - spread with nominal passives (%)
      - within 15 (own rows)
-     - -1.8 to +2.0
+     - -1.2 to +0.8
+     - not run
    * - INL, 1000 to 20000 e (% of full scale)
      - at most 2
-     - 0.48 to 0.88
-   * - gain at 1000 e against 5618 e (%)
+     - 0.20 to 0.31
+     - 0.19 to 0.32
+   * - gain at 1000 e against 5618 e, ideal pulses (%)
      - within 10 (own row)
-     - -2.7 to -10.2, missed at fast (pending)
+     - -3.5 to -5.4
+     - -3.5 to -5.5
    * - ENC, 100 fF detector (e rms)
      - at most 200 (stretch 130)
-     - 51.0 to 56.0
+     - 71.0 to 74.3
+     - 71.1 to 74.3
    * - baseline sigma, 30 mismatch samples (mV)
      - at most 15
-     - 5.62
+     - 5.46
+     - not run
    * - supply current with the reference, control idle (uA)
      - at most 40 at tt
-     - 31.4
-   * - loop phase margin, closed extracted pixel (degrees)
+     - 36.2
+     - 36.2
+   * - loop phase margin, closed pixel (degrees)
      - at least 60
-     - 61.6 to 69.4
+     - 70.6 to 72.6, 68.1 to 74.8 over 30 samples at fast
+     - 70.9 to 72.8, 68.6 to 74.3 over 30 samples at fast
    * - overshoot of csa_out over its reset ramp, 2 ns hit (%)
      - at most 3 (own row)
-     - -3.7 to -2.4
+     - 0.28 to 1.00
+     - 0.25 to 0.86
    * - buffer gain at the peak, out over csa_out
      - at least 0.95 (own row)
-     - 0.978 to 0.984
+     - 0.962 to 0.966
+     - 0.962 to 0.967
    * - buffer source beyond its 95% knee (mV)
      - at least 50 (own row)
-     - 66 to 120
+     - 56 to 111
+     - 56 to 111
    * - start-up to within 5 mV (us)
      - at most 200
-     - 46.4 to 59.7
+     - 46.0 to 60.3
+     - 45.9 to 59.4
    * - MF discharge beyond the leakage (nA)
-     - 0.41 to 0.77 (own row)
+     - 0.41 to 0.77 (own row), 0.2 to 2 over 30 samples at tt and slow
+     - 0.54 to 0.64, 0.36 to 1.14 over 30 samples
      - 0.54 to 0.65
-   * - MF discharge over 30 samples at tt and slow (nA)
-     - 0.2 to 2 (own row)
-     - 0.226 to 1.282
    * - pseudo-hit of a control switch at 0 and 70 C (e)
      - at most 100 (own row)
-     - 4.8 to 34.0
+     - 53.7 to 99.9
+     - 4.1 to 31.0 (bb65663)
    * - model against transistors, 5618 e peak (%)
      - at most 5
-     - 0.10 to 1.28
+     - 0.35 to 1.22
+     - 0.41 to 1.28
    * - model against transistors, 200 fF detector (%)
      - at most 5 (own row)
-     - 0.41 to 1.01
+     - 0.64 to 1.45
+     - 0.69 to 1.58
    * - charge left on Cin by finite gain, model (%)
      - at most 10 (own row)
-     - 1.36 to 2.49
+     - 1.35 to 2.54
+     - not read
    * - charge of the nominal hit over 30 samples (e)
      - 5449 to 5787 (own row)
-     - 3500 to 12523 (missed, pending)
+     - 3225 to 11905 (missed, pending)
+     - not run
    * - residual 5 us after a 20000 e hit (%)
      - stretch, at most 5
-     - 10.3 to 16.6 (stretch, missed)
+     - 9.1 to 15.0 (stretch, missed)
+     - 9.0 to 15.0
 
 The ENC is an estimate from .noise (1 kHz to 1 GHz at out) over the gain of a hit in the
-same run, because ngspice's devices are silent in a transient. The pulse peaks 240 to 300
-ns after the hit, later than the plan's 60 ns, because CC slows the loop to keep it damped
-with the buffer's 1 pF load on it (design review, RC2 and RF5). Loop margin under mismatch
-is not in CI and is open (design review, RF3).
+same run, because ngspice's devices are silent in a transient. The pulse peaks 75 to 95 ns
+after the hit. The 60 ns aim is not reached, because the loop crosses near 8 to 11 MHz to
+keep 70 degrees with the buffer's first follower on it. The extracted control raises the
+pseudo-hit at fast and 70 C from 31 to 99.9 e, because the latch's y node still couples
+0.66 fF into vbn, which the buffer's sink and the bias share, so that row has no margin.
 
 Disturbances
 ------------
@@ -236,16 +258,16 @@ benches/model_buffer.sp), through the netlist that signoff simulates:
 The model bench prints its fitted parameters in every sign-off run. In the runs behind
 RC9 (schematic core, commit 380d575) the fitted Cf is 5.84, 7.21 and 4.68 fF at tt, slow
 and fast, about 0.32 fF above the drawn MIM at each corner, and A0 is 1256, 1439 and 1143.
-On the extracted core the model's 5618 e peak is within 1.3% of the transistors' at every
-corner, and within 1.0% with 100 fF more on in (CI b96c9a5).
+With the core, bias and control extracted the model's 5618 e peak is within 1.22% of the
+transistors' at every corner, and within 1.45% with 100 fF more on in (8675c71).
 
 Records too long for CI
 -----------------------
 
 These tables are written by ``make enc-sweep`` and ``make linearity-record``, which run the
 model bench and the transistor bench at each corner and record any failure in the table.
-They and the plots below were made on the previous design (records 90f1dcf) and were not
-rerun on this one.
+They and the plots below were made on an earlier design (records 90f1dcf) and were not
+rerun on this one, for lack of time in this change. Their figures are not this design's.
 
 .. include:: records/enc_sweep.rst
 
@@ -268,11 +290,44 @@ from three hit runs on the extracted core.
 Layout
 ------
 
-csa_core is drawn by layout/csa_core.tcl, which places one-finger units from the kit's
-Magic generators and wires them. It is 76.3 x 52.9 um (4037 um2), passes DRC in both
-decks, LVS and capacitance-only extraction in signoff/csa_core.toml, and its extraction
-holds 451 fF of wiring, of which 5.9 fF on in, 40 fF on out, 55 fF on fold and 0.27 fF
-from in to the feedback side.
+Every block is drawn by a short Magic script (layout/csa_core.tcl, csa_buffer.tcl,
+csa_bias.tcl and csa_control.tcl, with their shared primitives in layout/primitives.tcl),
+which places one-finger units from the kit's generators and wires them. Each block passes
+DRC in both decks, LVS and capacitance-only extraction in its own configuration in
+signoff/. The core, bias and control are simulated extracted in the pixel. The buffer is
+simulated from its schematic there (open items).
+
+.. list-table:: Drawn area, from signoff's LVS check
+   :header-rows: 1
+
+   * - block
+     - width x height (um)
+     - area (um2)
+   * - csa_core
+     - 71.5 x 32.9
+     - 2354
+   * - csa_buffer
+     - 36.9 x 30.8
+     - 1138
+   * - csa_bias
+     - 34.7 x 16.6
+     - 577
+   * - csa_control
+     - 94.2 x 23.3
+     - 2201
+   * - front end, four blocks
+     -
+     - 6270
+   * - reference design's CSA and corner control
+     - 65 x 25 and 38 x 21
+     - 1625 and 798, 2423 together
+
+The reference figures are those of "Design of a Charge Sensitive Amplifier for Particle
+Detection Application in BCD 180 nm Technology", section 3, "The Layout and the Simulation
+Results". The core meets its own row (at most 2423 um2), and the whole front end takes 2.6
+times the reference design's two blocks. The core's M0 and MR0 array with its dummies takes
+about 950 um2, and the control's L=20 stacks and MOS capacitors most of its area, with
+room left in its sensing and ML rows.
 
 .. list-table:: Matching as drawn
    :header-rows: 1
@@ -280,16 +335,32 @@ from in to the feedback side.
    * - devices
      - pattern (A the first, B the second, D a dummy of the same length)
    * - M0 and MR0, 4/8 um units
-     - three rows, A A B A A / B A B A B / A A B A A, with a dummy at each row end
+     - three rows, D A A B A A D / D B A B A B D / D A A B A A D
    * - M1 and MR1, 5/0.2 um units
      - D A B A A B A D
    * - M3 and MR3, 4/2 um units
      - D A B A D
    * - MF and MD1 to MD20, 0.42/0.5 um units
-     - two rows of ten diode units with a dummy at each end, MF at their centroid in a well
-       of its own, since its body is on in and the diode units' bodies are on rin
+     - one row at 1.5 um pitch, D, MD1 to MD10, D, then MF between MD-kind dummies, then D,
+       MD11 to MD20, D. MF keeps a well of its own, because its body is on in and the
+       diode units' body on rin, so the step to the diode wells is 2.75 um
+   * - buffer M2 and MPD, 10/1 um units
+     - D A B A B A B A B A B A D, both centroids on the middle unit
+   * - buffer M4 and MNB, 4/2 um units
+     - D A A A A B A A A A D
+   * - bias MNref and MNp, MPd and MPc, 4/2 um units
+     - D A B D in each
+   * - control MK1 to MK4, 4/2 um units
+     - D A A A A D, with the sensing devices and the first inverter stacked over each other
+       in one orientation
+
+The buffer's second follower (M3) sits in an isolated p-well inside a deep n-well tied to
+vdd, with its body on out. In the control a met2 plate on vss shields MBN's vbn gate from
+the latch's x and y columns.
 
 .. image:: csa_core_layout.png
+
+.. image:: blocks_layout.png
 
 Open items
 ----------
@@ -303,20 +374,25 @@ These stay in signoff/pending, measured and printed at every run.
      - best figure
      - reason
    * - gain_spread, switch_idle_side, switch_active_side
-     - -15.6% at slow, +22.2% at fast (extracted, CI b96c9a5)
-     - cap_mim_m3_1 alone moves Cf by -19% and +25%, and the amplifier's own part is now
-       within 2%; four attempts recorded, a per-pixel gain trim is the way to meet them
-   * - small_hit_gain
-     - -10.2% at fast (extracted, CI b96c9a5)
-     - MF's small-signal time constant against a 300 ns peaking time; three attempts
+     - -16.6% at slow, +21.3% at fast (core, bias and control extracted, 8675c71)
+     - the kit's MIM moves Cf by +25.1% and -21.3%, and a raise-only control can lift slow
+       by at most 8% against fast; five attempts recorded, a per-pixel gain trim is the
+       way to meet them
    * - injected_charge_mismatch
-     - 3500 to 12523 e over 30 samples (CI b96c9a5)
+     - 3225 to 11905 e over 30 samples (8675c71)
      - a 1:100 mirror reset to the supply cannot hold 3% with the pulse's charge; three
        attempts
-   * - loop margin under mismatch (design review RF3)
-     - 47.2 degrees in the worst of 30 samples at fast (review run)
-     - the loop recovers phase through MF's zero just below its crossover
+   * - the drawn buffer in the pixel
+     - overshoot 4.5 to 5.3%, fast peaking 101.5 ns (every block extracted, commit
+       1bb423f)
+     - the buffer's wells put 69 fF on raised, so the pixel simulates its schematic
+   * - peaking of large hits (design review RG2)
+     - 98 ns at tt and 117 ns at fast for 20000 e (schematic, review run)
+     - the second follower's fall is set by its 8 uA sink
+   * - front end area
+     - 6270 um2 against 2423 um2
+     - the core meets its own row, the four blocks together do not
    * - crossings of the ranges
      - see the crossings record
-     - Cf at its high corner meets the fast process (function), the MIM's spread (gain
-       spread), swing at ss with low passives (INL)
+     - swing at ss with low passives and at ff with low supply (INL, three attempts), the
+       MIM's spread (gain spread)

@@ -550,13 +550,15 @@ unless a row says otherwise.
      - The recovery stretch missed, and MF's spread moved the return.
      - moderate
      - Published: 8.96, 14.37 and 14.89% at tt, slow and fast (stretch, missed), with MF
-       0.5 to 1.3 nA over 30 samples at tt and slow.
+       0.36 to 1.14 nA over 30 samples at tt and slow (8675c71).
      - recovery bench (stretch row), reset bench over 30 samples
    * - RE9
      - The datasheet's ENC sweep and linearity record came from an earlier design.
      - minor
-     - Both records and the plots are rerun on this design.
-     - make enc-sweep, make linearity-record, make plots
+     - Not done in this change. The records and plots still come from 90f1dcf, and the
+       datasheet says so. The ENC and INL at the three corners come from the sign-off
+       benches of this design.
+     - make enc-sweep, make linearity-record, make plots (not run)
    * - RG1
      - The buffer's schematic holds no well capacitance, and the first follower's node
        is sensitive to it. With estimated loads (20 fF on raised, 13 fF on drain, 25 fF
@@ -605,7 +607,8 @@ unless a row says otherwise.
    * - RG6
      - The README described the damped design.
      - minor
-     - The README and datasheet give this design's figures with their runs.
+     - The README and datasheet give this design's figures with their runs, except the
+       long records (RE9).
      - reading of the documents
 
 Rows of the drawn blocks
