@@ -266,8 +266,10 @@ Records too long for CI
 
 These tables are written by ``make enc-sweep`` and ``make linearity-record``, which run the
 model bench and the transistor bench at each corner and record any failure in the table.
-They and the plots below were made on an earlier design (records 90f1dcf) and were not
-rerun on this one, for lack of time in this change. Their figures are not this design's.
+They and the plots below were rerun on this design at commit 3ace1ce, with the core, bias
+and control extracted and the buffer as its schematic. The linearity record failed at fast,
+because the model's buffer curve (a copy of the buffer ramped 0.9 V down) does not reach
+the core's swing there, and the table keeps that failure.
 
 .. include:: records/enc_sweep.rst
 

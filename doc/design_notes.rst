@@ -388,3 +388,12 @@ fast (0.943), and that more CC costs the peaking time. The pixel therefore still
 the buffer's schematic, and the drawn buffer is signed off on its own. A first follower
 with less capacitance on its source node, drawn as shared-diffusion devices, is the next
 step.
+
+The model's buffer curve stops short of the fast corner's swing
+---------------------------------------------------------------
+
+make linearity-record at 3ace1ce failed at fast with "the core swings beyond the buffer
+curve". The model takes the buffer's transfer from a copy of the buffer whose input is
+ramped 0.9 V down, and at fast the core's largest hits of the record swing further. The
+record keeps the failure. A longer ramp in benches/model_buffer.sp is the fix, not made in
+this change.

@@ -555,10 +555,10 @@ unless a row says otherwise.
    * - RE9
      - The datasheet's ENC sweep and linearity record came from an earlier design.
      - minor
-     - Not done in this change. The records and plots still come from 90f1dcf, and the
-       datasheet says so. The ENC and INL at the three corners come from the sign-off
-       benches of this design.
-     - make enc-sweep, make linearity-record, make plots (not run)
+     - Both records and the plots are rerun on this design (3ace1ce). ENC at 100 fF is
+       72.8, 72.0 and 75.0 e by the model. The linearity record fails at fast, because the
+       model's buffer curve does not reach the core's swing there, and keeps the failure.
+     - make enc-sweep, make linearity-record, make plots
    * - RG1
      - The buffer's schematic holds no well capacitance, and the first follower's node
        is sensitive to it. With estimated loads (20 fF on raised, 13 fF on drain, 25 fF
@@ -607,8 +607,7 @@ unless a row says otherwise.
    * - RG6
      - The README described the damped design.
      - minor
-     - The README and datasheet give this design's figures with their runs, except the
-       long records (RE9).
+     - The README and datasheet give this design's figures with their runs.
      - reading of the documents
 
 Rows of the drawn blocks

@@ -103,7 +103,8 @@ planted faults (tests/cases/faults) are caught by `signoff run`: a first buffer 
 its body on vdd (buffer_gain), the vcasn diode drawn 1.8 um wide in schematic and layout
 alike (the model's charge_loss), an MR1 unit on in (LVS of csa_core) and a bias mirror unit
 on the wrong net (LVS of csa_bias). The long records (ENC sweep, linearity record and their
-plots) still come from an earlier design and were not rerun.
+plots) were rerun at 3ace1ce. The linearity record fails at fast, because the model's
+buffer curve does not reach the core's swing there, and keeps the failure.
 
 ## Set-up and main job
 
