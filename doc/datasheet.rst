@@ -183,9 +183,10 @@ Disturbances
 
 These figures are outside the specification's table and come from the disturbance
 configuration, ``signoff sim runs/disturbance/disturbance.toml BENCH --corner C
---schematic`` at commit 380d575 (schematic core, buffer on 5 uA, Cf 1.45 um). The supply
-source has 1 ohm in series and 1 ns edges. Excursions are out's largest move within 5 us of
-the step, in electrons of the same run's gain, positive where out falls like a hit.
+--schematic`` at commit fa9aa5e (schematic blocks, the two-follower buffer with CC at 45
+fF and a 24 um second follower, which moves these figures little). The supply source has 1
+ohm in series and 1 ns edges. Excursions are out's largest move within 5 us of the step,
+in electrons of the same run's gain, positive where out falls like a hit.
 
 .. list-table:: Supply steps (e)
    :header-rows: 1
@@ -194,21 +195,20 @@ the step, in electrons of the same run's gain, positive where out falls like a h
      - tt
      - slow
    * - +1 mV
-     - -584
-     - -614
+     - -654
+     - -673
    * - -1 mV
-     - +612
-     - +637
+     - +669
+     - +684
    * - +10 mV
-     - -4908
-     - -5386
+     - -5355
+     - -5808
    * - -10 mV
-     - +7048
-     - +7103
+     - +7021
+     - +7069
 
-A 1 mV step gives a pseudo-hit of about 600 e, near the 1000 e threshold, and a 10 mV
-falling step more than the 5618 e hit. Out settles about 1.035 mV away per mV of supply
-and is back within about 2 us of each step.
+A 1 mV step gives a pseudo-hit of about 660 e, near the 1000 e threshold, and a 10 mV
+falling step more than the 5618 e hit. Out settles about 1.03 mV away per mV of supply.
 
 .. list-table:: Total detector leakage that stops the pixel (nA)
    :header-rows: 1
@@ -216,18 +216,17 @@ and is back within about 2 us of each step.
    * - limit
      - tt
      - slow
-     - fast
    * - the 5618 e hit misses its 5 us return
      - 0.457
      - 0.397
-     - 0.431
    * - no return within 30 us (the pixel stops)
      - 0.632
      - 0.566
-     - 0.618
 
 MF's saturation current (about 0.6 nA beyond the leakage) sets both limits, so a sensor
 leaking more than about 0.4 nA needs the leakage compensation planned for a later change.
+The fast corner's leakage limits were not run on this design. The recovery stretch (5 us
+after a 20000 e hit) reads 9.1, 14.5 and 15.0% at tt, slow and fast (figures table).
 
 Model
 -----
