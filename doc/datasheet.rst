@@ -216,16 +216,19 @@ falling step more than the 5618 e hit. Out settles about 1.03 mV away per mV of 
    * - limit
      - tt
      - slow
+     - fast
    * - the 5618 e hit misses its 5 us return
      - 0.457
      - 0.397
+     - 0.431
    * - no return within 30 us (the pixel stops)
      - 0.632
      - 0.566
+     - 0.618
 
 MF's saturation current (about 0.6 nA beyond the leakage) sets both limits, so a sensor
 leaking more than about 0.4 nA needs the leakage compensation planned for a later change.
-The fast corner's leakage limits were not run on this design. The recovery stretch (5 us
+The recovery stretch (5 us
 after a 20000 e hit) reads 9.1, 14.5 and 15.0% at tt, slow and fast (figures table).
 
 Model
