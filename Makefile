@@ -52,10 +52,10 @@ comma := ,
 space := $(subst ,, )
 
 layout-png: $(LAYOUTS)
-	klayout -zz -rd gds_path=build/gds/csa_core.gds -rd png_path=doc/csa_core_layout.png -rd png_width=600 \
+	klayout -zz -rd gds_paths=build/gds/csa_core.gds -rd png_path=doc/csa_core_layout.png -rd png_width=600 \
 	  -rd layer_properties=$(LYP) -r layout/draw_png.py
 	klayout -zz -rd gds_paths=$(subst $(space),$(comma),$(LAYOUTS)) -rd png_path=doc/blocks_layout.png \
-	  -rd png_width=900 -rd layer_properties=$(LYP) -r layout/draw_blocks_png.py
+	  -rd png_width=900 -rd layer_properties=$(LYP) -r layout/draw_png.py
 
 # MAIN JOB
 hit: setup netlist layout
