@@ -166,9 +166,9 @@ run over tt, slow and fast unless a row says otherwise.
      - 5449 to 5787 (own row)
      - 3225 to 11905 (missed, pending)
      - not run
-   * - residual 5 us after a 20000 e hit (%)
-     - stretch, at most 5
-     - 9.1 to 15.0 (stretch, missed)
+   * - residual 5 us after the recovery bench's hit (%)
+     - stretch, at most 5 after 20000 e
+     - 9.1 to 15.0 for the drive's 19142 to 21334 e (stretch, missed)
      - 9.0 to 15.0
 
 The ENC is an estimate from .noise (1 kHz to 1 GHz at out) over the gain of a hit in the
@@ -228,8 +228,16 @@ falling step more than the 5618 e hit. Out settles about 1.03 mV away per mV of 
 
 MF's saturation current (about 0.6 nA beyond the leakage) sets both limits, so a sensor
 leaking more than about 0.4 nA needs the leakage compensation planned for a later change.
-The recovery stretch (5 us
-after a 20000 e hit) reads 9.1, 14.5 and 15.0% at tt, slow and fast (figures table).
+The recovery bench drives the injector with one fixed 10.4 uA pulse for 30 ns, so its charge
+moves with the corner. It measures 19997 e at tt, 19142 e at slow and 21334 e at fast, and
+the residual 5 us later is 9.1, 14.5 and 15.0% (``signoff sim`` of the recovery bench at
+c960300, the same residuals as the figures table). The slow and fast residuals are for those
+charges, below 20000 e at slow and above it at fast, and not for 20000 e. The return at 5 us
+lies near the end of MF's discharge ramp, so a few percent of charge moves the residual by
+several points. With the drive set to 10.8 and 10.9 uA at slow (19920 and 20115 e) the
+residual is 17.3 and 18.0%, and with 9.75 uA at fast (20023 e) it is 10.7% (``signoff sim``
+at c960300 on a copy of the recovery bench with that drive). The stretch row stays
+missed, worst at slow.
 
 Model
 -----
@@ -388,8 +396,13 @@ These stay in signoff/pending, measured and printed at every run.
        attempts
    * - the drawn buffer in the pixel
      - overshoot 4.5 to 5.3%, fast peaking 101.5 ns (every block extracted, commit
-       1bb423f)
-     - the buffer's wells put 69 fF on raised, so the pixel simulates its schematic
+       1bb423f), loop margin 65.5 to 66.6 degrees at the corners and 61.5 degrees in the
+       worst of 30 samples at fast (every block extracted, ``signoff sim`` of the loop
+       bench at c960300)
+     - the buffer's wells put 69 fF on raised and the drawn buffer lowers the loop's
+       margin, so the pixel simulates its schematic. With the drawn buffer the own row
+       loop_mismatch_fast fails: a reviewer's draw of 30 samples at fast falls below 60
+       degrees, and ours holds by only 1.5 degrees. The specification's loop row holds
    * - peaking of large hits (design review RG2)
      - 98 ns at tt and 117 ns at fast for 20000 e (schematic, review run)
      - the second follower's fall is set by its 8 uA sink
@@ -398,5 +411,6 @@ These stay in signoff/pending, measured and printed at every run.
      - the core meets its own row, the four blocks together do not
    * - crossings of the ranges
      - see the crossings record
-     - swing at ss with low passives and at ff with low supply (INL, three attempts), the
-       MIM's spread (gain spread)
+     - swing at ss with low passives (INL, three attempts), the MIM's spread (gain
+       spread). The 4.85% INL at ff, 0 C, 1.7 V comes from a fit that reaches past 20000 e,
+       so it is not the row's figure at that crossing

@@ -550,7 +550,8 @@ unless a row says otherwise.
      - The recovery stretch missed, and MF's spread moved the return.
      - moderate
      - Published: 8.96, 14.37 and 14.89% at tt, slow and fast (stretch, missed), with MF
-       0.36 to 1.14 nA over 30 samples at tt and slow (8675c71).
+       0.36 to 1.14 nA over 30 samples at tt and slow (8675c71). These are for the bench's
+       fixed drive, below 20000 e at slow and above it at fast (datasheet).
      - recovery bench (stretch row), reset bench over 30 samples
    * - RE9
      - The datasheet's ENC sweep and linearity record came from an earlier design.
@@ -569,8 +570,10 @@ unless a row says otherwise.
        With the estimated loads the overshoot at slow is then 2.68% (probe runs on the
        extracted core, schematic buffer). The drawn buffer's extraction puts 69 fF on
        raised, and with it the overshoot is 4.5 to 5.3% and the fast hit peaks at 101.5
-       ns (design notes), so the pixel still simulates the buffer's schematic. The drawn
-       buffer passes its own configuration.
+       ns (design notes), so the pixel still simulates the buffer's schematic. It also
+       lowers the loop's margin to 65.5 to 66.6 degrees, and loop_mismatch_fast fails in
+       a reviewer's draw (datasheet open items). The drawn buffer passes its own
+       configuration.
      - signoff/pending, csa_buffer.toml
    * - RG2
      - The nMOS follower falls at most 8.4 mV/ns, set by its 8 uA sink on 1 pF, while

@@ -3,7 +3,9 @@ Crossing linearity attempts
 
 The locked linearity row (INL at most 2% of full scale from 1000 to 20000 e) holds at tt,
 slow and fast. It is missed at three crossings of the specification's ranges, because
-csa_out rests too close to the fold cascode there for the largest hit of the fit. Every
+csa_out rests too close to the fold cascode there for the largest hit of the fit. The fit
+runs to the first hit beyond 20000 e, so at the two ff crossings, where that hit is near
+24500 e, the figures below come from hits past the row's range and are not the row's. Every
 figure is from the schematic, by the probe decks of the linearity, loop and hit_clean
 benches at each corner's own header, on the commit named in the attempt with only the
 change shown.
