@@ -562,8 +562,8 @@ amplitude) are read as figures here.
 Every block works at every crossing, and every bench prints its figures. The noise bench
 now prints at ff, 70 C, 1.7 V, and the hit at ff with high passives (116.1 mV) clears 102
 mV. INL misses at ss with low passives (crossing linearity attempts). The bench fits up to
-the first hit beyond 20000 e, which at ff, 0 C, 1.7 V lies near 24000 e (24359 e in the
-first crossing linearity attempt), where csa_out reaches the fold cascode and the peak
+the first hit beyond 20000 e. At ff, 0 C, 1.7 V that hit was 24359 e in the first crossing
+linearity attempt (schematic, fa9aa5e), where csa_out reaches the fold cascode and the peak
 compresses. The 4.85% there comes from that fit past 20000 e, so it is not the row's figure
 at that crossing, and these runs give none over 1000 to 20000 e alone.
 The overshoot stays under 1.4% at every crossing and temperature of the clean-hit bench.

@@ -231,7 +231,8 @@ leaking more than about 0.4 nA needs the leakage compensation planned for a late
 The recovery bench drives the injector with one fixed 10.4 uA pulse for 30 ns, so its charge
 moves with the corner. It measures 19997 e at tt, 19142 e at slow and 21334 e at fast, and
 the residual 5 us later is 9.1, 14.5 and 15.0% (``signoff sim`` of the recovery bench at
-c960300, the same residuals as the figures table). The slow and fast residuals are for those
+c960300 with core, bias and control extracted and the buffer's schematic, the same
+residuals as the figures table). The slow and fast residuals are for those
 charges, below 20000 e at slow and above it at fast, and not for 20000 e. The return at 5 us
 lies near the end of MF's discharge ramp, so a few percent of charge moves the residual by
 several points. With the drive set to 10.8 and 10.9 uA at slow (19920 and 20115 e) the
@@ -397,7 +398,7 @@ These stay in signoff/pending, measured and printed at every run.
    * - the drawn buffer in the pixel
      - overshoot 4.5 to 5.3%, fast peaking 101.5 ns (every block extracted, commit
        1bb423f), loop margin 65.5 to 66.6 degrees at the corners and 61.5 degrees in the
-       worst of 30 samples at fast (every block extracted, ``signoff sim`` of the loop
+       worst of 30 samples at fast (all four blocks extracted, ``signoff sim`` of the loop
        bench at c960300)
      - the buffer's wells put 69 fF on raised and the drawn buffer lowers the loop's
        margin, so the pixel simulates its schematic. With the drawn buffer the own row

@@ -356,7 +356,7 @@ followers instead, a pMOS one that lifts csa_out into a small node and an nMOS o
 own p-well that brings it back down to drive the 1 pF (INL 0.24, 0.80 and 0.19%, schematic).
 
 A wide bootstrap device reached the load through the follower's drain
--------------------------------------------------------------------
+---------------------------------------------------------------------
 
 With a 10 um follower and a 40 um MC, the buffer's negative input conductance was nearly
 three times that of a 5 um MC, and the loop lost 4.5 degrees at tt. MC's gate follows its source on the
@@ -384,8 +384,11 @@ drains over the vdd well 16 fF, against none on the schematic, so the first foll
 pole moves down to the loop's crossover. Probe runs with these loads on the schematic
 buffer showed that a wider first follower makes it worse (its gate loads csa_out more),
 that a shorter one on twice the current mends the overshoot but costs the buffer gain at
-fast (0.943), and that more CC costs the peaking time. The pixel therefore still simulates
-the buffer's schematic, and the drawn buffer is signed off on its own. A first follower
+fast (0.943), and that more CC costs the peaking time. With every block extracted
+the worst of 30 samples at fast has 61.5 degrees (``signoff sim`` of the loop bench at
+c960300), so the own row loop_mismatch_fast holds by 1.5 degrees in our draw and fails in
+a reviewer's draw. The pixel therefore still simulates the buffer's schematic, and the
+drawn buffer is signed off on its own. A first follower
 with less capacitance on its source node, drawn as shared-diffusion devices, is the next
 step.
 
@@ -397,3 +400,23 @@ curve". The model takes the buffer's transfer from a copy of the buffer whose in
 ramped 0.9 V down, and at fast the core's largest hits of the record swing further. The
 record keeps the failure. A longer ramp in benches/model_buffer.sp is the fix, not made in
 this change.
+
+The recovery figures were not for 20000 e at slow and fast
+-----------------------------------------------------------
+
+The datasheet gave 14.5 and 15.0% at slow and fast as the residual 5 us after a 20000 e
+hit. The recovery bench drives one fixed 10.4 uA pulse, and its charge is 19142 e at slow
+and 21334 e at fast (``signoff sim`` of the recovery bench at c960300, core, bias and
+control extracted, buffer schematic). With the drive set near 20000 e on a copy of the
+bench the residual is 17.3 to 18.0% at slow and 10.7% at fast. The documents now give the
+drive's charge beside each residual. The bench keeps its fixed drive, and the stretch row
+stays missed.
+
+The crossing INL at ff, 0 C, 1.7 V came from hits past 20000 e
+---------------------------------------------------------------
+
+The crossings record gave 4.85% INL at ff, 0 C, 1.7 V as a miss of the linearity row. The
+bench fits up to the first hit beyond 20000 e, which was 24359 e at that crossing in the
+first crossing linearity attempt (schematic, fa9aa5e), where csa_out reaches the fold
+cascode. The documents now say that this figure is not the row's at that crossing. We have
+no run of the fit over 1000 to 20000 e alone there.

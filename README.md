@@ -45,7 +45,7 @@ simulated from its schematic, because with its extraction the overshoot and peak
 rows miss and the loop's phase margin falls from 70.6 to 72.6 degrees to 65.5 to 66.6 at
 the corners. The own row loop_mismatch_fast then fails: its worst of 30 samples at fast is
 below 60 degrees in a reviewer's draw and 61.5 degrees in ours (`signoff sim` of the loop
-bench at c960300 with csa_buffer from its layout, open items in the datasheet). The core's
+bench at c960300 with all four blocks extracted, open items in the datasheet). The core's
 output is split into out (the gain stage's side) and feedback (Cf and MF), joined in the
 pixel, so the loop bench can open the loop above the drawn core.
 
@@ -95,12 +95,9 @@ its schematic. Corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, 0 C, passives high
 | charge of the nominal hit over 30 samples (e) | own row, 5449 to 5787 | 3225 to 11905 (pending) |
 | residual 5 us after the recovery bench's hit (%) | stretch, at most 5 after 20000 e | 9.1 to 15.0 (missed) |
 
-The recovery bench drives one fixed pulse, whose charge is 19997 e at tt, 19142 e at slow
-and 21334 e at fast (`signoff sim` of the recovery bench at c960300, residuals as above). Its
-residuals of 9.1, 14.5 and 15.0% are for those charges, below 20000 e at slow and above it at
-fast, so they are not the stretch row's figures for 20000 e at slow and fast. With the
-drive set for about 20000 e the residual is 17.3 to 18.0% at slow and 10.7% at fast
-(datasheet).
+The recovery bench drives one fixed pulse, whose charge is below 20000 e at slow and above
+it at fast, so its slow and fast residuals are not for 20000 e (datasheet, after the leakage
+table).
 
 The datasheet, doc/datasheet.rst, gives every figure with its source and run, the supply
 step and leakage figures, the layout's matching and the open items. The reviews' findings
