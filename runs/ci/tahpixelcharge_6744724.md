@@ -1,9 +1,9 @@
-Sign-off of every configuration in signoff/ inside .ci/run on a clean clone with an empty HOME at commit 2598b89 (exit 0, 26 min 47 s for the whole of .ci/run, 171 tests passed). Copied from the run's printed log; no ../shared/lock stood beside the clone, so signoff's lock check was N/A there.
+Sign-off of every configuration in signoff/ inside .ci/run on a clean clone with an empty HOME at commit 6744724 (exit 0, 26 min 25 s for the whole of .ci/run, 171 tests passed). Copied from the run's printed log; no ../shared/lock stood beside the clone, so signoff's lock check was N/A there.
 
 ```
 signoff 1.6c: csa_bias (analog, sky130); logs in build/signoff/csa_bias
-N/A   lef          no block is handed over with a LEF
 N/A   lock         there is no ../shared/lock, so nothing was compared
+N/A   lef          no block is handed over with a LEF
 N/A   rebuilt      no [[rebuilt]] view is listed
 PASS  pex          1 of 1 items passed, 1 s
         note: wire resistance is extracted only where parasitics = "rc"
@@ -12,7 +12,7 @@ PASS  spec         2 of 2 items passed, 2 s
         note: bias_unit_currents: the pixel's mirrors copy vbn and vbp in these units, so each must carry about the 1 uA reference. With its drain at 0.9 V the unit N carries about 10% more, because the cascode holds the reference's own drain near 0.22 V, and the unit P 5 to 9% more, because MNp's drain sits at vbp. A mirror unit on a wrong net moves one of them by a factor of 20 or more
         note: decks with kit devices that are in no layout: bias (2)
         note: mismatch was not simulated
-PASS  drc          1 of 1 items passed, 8 s
+PASS  drc          1 of 1 items passed, 6 s
         note: density rules run only on cells with density = true
         note: antenna rules are not run
 N/A   goals        no [[goal]] has a bound
@@ -20,16 +20,16 @@ PASS  faults       1 of 1 items passed, 3 s
 figures: csa_bias.area_um2=577.41
 SIGNOFF PASS csa_bias: 5 passed; not applicable: lock, lef, rebuilt, goals
 signoff 1.6c: csa_buffer (analog, sky130); logs in build/signoff/csa_buffer
-N/A   lef          no block is handed over with a LEF
 N/A   lock         there is no ../shared/lock, so nothing was compared
 N/A   rebuilt      no [[rebuilt]] view is listed
-PASS  pex          1 of 1 items passed, 1 s
+N/A   lef          no block is handed over with a LEF
+PASS  pex          1 of 1 items passed, 2 s
         note: wire resistance is extracted only where parasitics = "rc"
-PASS  lvs          1 of 1 items passed, 1 s
-PASS  drc          1 of 1 items passed, 6 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 8 s
         note: density rules run only on cells with density = true
         note: antenna rules are not run
-PASS  spec         7 of 7 items passed, 20 s
+PASS  spec         7 of 7 items passed, 19 s
         note: buffer_bw_tt is measured only at tt: the drawn buffer's own bandwidth at this corner (15.74 MHz), within 10%, so an M2 unit drawn as a diode, which takes it about 17% lower, misses it
         note: buffer_bw_slow is measured only at slow: the drawn buffer's own bandwidth at this corner (16.38 MHz), within 10%, so an M2 unit drawn as a diode, which takes it about 17% lower, misses it
         note: buffer_bw_fast is measured only at fast: the drawn buffer's own bandwidth at this corner (14.79 MHz), within 10%, so an M2 unit drawn as a diode, which takes it about 17% lower, misses it
@@ -43,15 +43,15 @@ figures: csa_buffer.area_um2=1137.9
 SIGNOFF PASS csa_buffer: 4 passed; not applicable: lock, lef, rebuilt, goals, faults
 signoff 1.6c: csa_control (analog, sky130); logs in build/signoff/csa_control
 N/A   rebuilt      no [[rebuilt]] view is listed
-N/A   lock         there is no ../shared/lock, so nothing was compared
 N/A   lef          no block is handed over with a LEF
+N/A   lock         there is no ../shared/lock, so nothing was compared
 PASS  pex          1 of 1 items passed, 2 s
         note: wire resistance is extracted only where parasitics = "rc"
 PASS  lvs          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 8 s
+PASS  drc          1 of 1 items passed, 7 s
         note: density rules run only on cells with density = true
         note: antenna rules are not run
-PASS  spec         4 of 4 items passed, 51 s
+PASS  spec         4 of 4 items passed, 44 s
         note: turn_on_fast is measured only at fast: the control switches inside the range only at the fast corner, and a shifted inverter threshold moves this figure by degrees
         note: idle_tt_slow is measured only at tt, slow: the control must stay idle over 0 to 70 C where the gain stage is not at its weakest
         note: mismatch was not simulated
@@ -66,10 +66,10 @@ N/A   lef          no block is handed over with a LEF
 PASS  pex          1 of 1 items passed, 2 s
         note: wire resistance is extracted only where parasitics = "rc"
 PASS  lvs          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 8 s
+PASS  drc          1 of 1 items passed, 6 s
         note: density rules run only on cells with density = true
         note: antenna rules are not run
-PASS  spec         8 of 8 items passed, 22 s
+PASS  spec         8 of 8 items passed, 17 s
         note: core_peak_tt is measured only at tt: the drawn core's own peak at this corner, within 5%, so a broken or resized core misses it
         note: core_peaking_tt is measured only at tt: the drawn core's own peaking time at this corner, within 10%, so a weaker or stronger input device misses it
         note: core_peak_slow is measured only at slow: the drawn core's own peak at this corner, within 5%, so a broken or resized core misses it
@@ -83,13 +83,13 @@ PASS  faults       1 of 1 items passed, 6 s
 figures: csa_core.area_um2=2354.1
 SIGNOFF PASS csa_core: 5 passed; not applicable: lock, lef, rebuilt, goals
 signoff 1.6c: tahpixelcharge (models, sky130); logs in build/signoff/tahpixelcharge
-N/A   reference    no Liberty is given, and [[spec]] rows judge the model: an analog pixel front end has no Liberty view; its [[spec]] rows judge the circuit and its Python model
+N/A   lock         there is no ../shared/lock, so nothing was compared
 N/A   logic        no Liberty is given, and [[spec]] rows judge the model: an analog pixel front end has no Liberty view; its [[spec]] rows judge the circuit and its Python model
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: an analog pixel front end has no Liberty view; its [[spec]] rows judge the circuit and its Python model
 N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: an analog pixel front end has no Liberty view; its [[spec]] rows judge the circuit and its Python model
 N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: an analog pixel front end has no Liberty view; its [[spec]] rows judge the circuit and its Python model
-N/A   lock         there is no ../shared/lock, so nothing was compared
 N/A   rebuilt      no [[rebuilt]] view is listed
-OPEN  spec         30 of 34 items passed, 1406 s
+OPEN  spec         30 of 34 items passed, 1389 s
         fail gain_spread: 21.2901 % (at least -15, at most 15) at fast; 3 values from -16.612 to 21.29, 2 outside [open: -16.6% at slow and +21.3% at fast with the core, bias and control extracted (spread bench, commit 8675c71); the kit's cap_mim_m3_1 moves Cf by +25.1% and -21.3% at the passives' corners, and a raise-only control can lift slow by at most 8% against fast where 17.5% is needed (five attempts in runs/attempts/gain_spread/)]
         fail switch_idle_side: 20.1232 % (at least -15, at most 15) at fast; 3 values from -16.612 to 20.123, 2 outside [open: -16.6% at slow and +20.1% at fast (spread bench), for the same reason as gain_spread]
         fail switch_active_side: 21.3778 % (at least -15, at most 15) at fast; 3 values from -17.531 to 21.378, 2 outside [open: -17.5% at slow and +21.4% at fast (spread bench), for the same reason as gain_spread]
@@ -109,6 +109,6 @@ OPEN  spec         30 of 34 items passed, 1406 s
         note: loop_mismatch_fast: the loop has its least margin at the fast corner, and its margin must not rest on MF's zero in any pixel
         note: the project's own commands, whose figures are taken as printed: spread, model
 N/A   goals        no [[goal]] has a bound
-PASS  faults       2 of 2 items passed, 48 s
+PASS  faults       2 of 2 items passed, 47 s
 SIGNOFF OPEN tahpixelcharge (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 ```
